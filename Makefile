@@ -1,0 +1,39 @@
+PYTHON ?= python3
+BUILD := build
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := rtl/rdc_counter.sv rtl/rdc_counter_cosim.sv
+
+.PHONY: all setup tables cosim cases test signoff check clean
+
+all: tables cosim
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(MAKE) all
+
+tables: $(BUILD)/tables/tt_27/summary.txt
+
+$(BUILD)/tables/tt_27/summary.txt: rdc/tables.py
+	$(PYTHON) -m rdc.tables $(BUILD)/tables --corner tt --temp 27 > /dev/null
+
+cosim: $(BUILD)/rdc_counter.vvp
+
+$(BUILD)/rdc_counter.vvp: $(RTL)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+cases:
+	$(PYTHON) tests/make_cases.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; sed 's/^/    /' signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

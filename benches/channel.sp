@@ -1,0 +1,55 @@
+rdc channel converting 100 kOhm with the counter at one period
+
+.include "$ROOT/benches/channel_fixture.inc"
+
+.param rsen=100k cpar=2p fclk=32meg trel=2u
+.csparam rsen={rsen} cpar={cpar} fclk={fclk} tgate={trel + 100n} half={vdd / 2}
+
+* counter clock, reset and gate select, with real edges
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {0.5 / fclk - 1n} {1 / fclk})
+rclk clk_s clk 50
+cclk clk 0 10f
+vrst rst_s 0 pwl(0 0 {trel} 0 {trel + 2n} {vdd})
+rrst rst_s rst_n 1k
+crst rst_n 0 10f
+vnsel nsel 0 0
+
+aadc [clk rst_n nsel nsel osc] [dclk drst dnsel1 dnsel0 dosc] bridge
+.model bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+acounter [dclk drst dnsel1 dnsel0 dosc] [dovf dvalid d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] counter
+.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rdc_counter.vvp"]
+adac [dovf dvalid d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] [ovf valid c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] dac
+.model dac dac_bridge out_low=0 out_high=1
+
+.control
+set num_threads=1
+save v(osc) v(valid) v(ovf) v(sen_sum) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16) v(c17) v(c18) v(c19) v(c20) v(c21) v(c22) v(c23)
+tran 0.5n 12u 0 2n
+let code = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11) + 4096*v(c12) + 8192*v(c13) + 16384*v(c14) + 32768*v(c15) + 65536*v(c16) + 131072*v(c17) + 262144*v(c18) + 524288*v(c19) + 1048576*v(c20) + 2097152*v(c21) + 4194304*v(c22) + 8388608*v(c23)
+
+* gate of the first valid code: the first two osc rises after reset release
+meas tran t_gate_start when v(osc)=$&half rise=1 td=$&tgate
+meas tran t_gate_end when v(osc)=$&half rise=2 td=$&tgate
+meas tran t_valid when v(valid)=0.5 rise=1
+let t_read = t_valid + 5e-9
+meas tran code_first find code at=$&t_read
+meas tran ovf_first find v(ovf) at=$&t_read
+let period = t_gate_end - t_gate_start
+let expected = period * fclk
+let err = abs(code_first - expected)
+let valid_lag_ns = (t_valid - t_gate_end) * 1e9
+* a code that is not the gate's own is a miss
+if (valid_lag_ns < 0) | (valid_lag_ns > 300)
+  let err = 1000
+end
+let period_us = period * 1e6
+let ideal = 4 * rsen * (0.5 * 20e-12 - cpar)
+let period_err_pct = (period / ideal - 1) * 100
+echo "period_us = $&period_us"
+echo "period_err_pct = $&period_err_pct"
+echo "code = $&code_first"
+echo "code_expected = $&expected"
+echo "valid_lag_ns = $&valid_lag_ns"
+echo "code_err_lsb = $&err"
+.endc
+.end

@@ -1,0 +1,52 @@
+rdc drift, R*f at 1M over supply and temperature against 27 C and 1.8 V
+
+.include "$ROOT/benches/channel_fixture.inc"
+
+.param rsen=1meg cpar=2p
+
+.control
+set num_threads=1
+save v(osc)
+let rf = vector(5)
+let supplies = vector(5)
+let temperatures = vector(5)
+let supplies[0] = 1.8
+let temperatures[0] = 27
+let supplies[1] = 1.62
+let temperatures[1] = -40
+let supplies[2] = 1.98
+let temperatures[2] = -40
+let supplies[3] = 1.62
+let temperatures[3] = 85
+let supplies[4] = 1.98
+let temperatures[4] = 85
+let tper = 4 * 1e6 * 8e-12
+let tstop = 2.5 * tper
+let tmax = tper / 1000
+let tstep = tmax / 10
+let index = 0
+while index < 5
+  let supply = supplies[index]
+  let temperature = temperatures[index]
+  option temp = $&temperature
+  alter vdda dc = $&supply
+  let half = supply / 2
+  tran $&tstep $&tstop 0 $&tmax
+  meas tran t1 when v(osc)=$&half rise=1
+  meas tran t2 when v(osc)=$&half rise=2
+  let rf[index] = 1e6 / (t2 - t1)
+  let index = index + 1
+end
+let dev = 100 * (rf / rf[0] - 1)
+let worst = vecmax(abs(dev))
+let dev_low_cold = dev[1]
+let dev_high_cold = dev[2]
+let dev_low_hot = dev[3]
+let dev_high_hot = dev[4]
+echo "dev_162_m40_pct = $&dev_low_cold"
+echo "dev_198_m40_pct = $&dev_high_cold"
+echo "dev_162_85_pct = $&dev_low_hot"
+echo "dev_198_85_pct = $&dev_high_hot"
+echo "rf_drift_pct = $&worst"
+.endc
+.end

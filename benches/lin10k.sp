@@ -1,0 +1,31 @@
+rdc stretch range, R*f at 10k against 1M
+
+.include "$ROOT/benches/channel_fixture.inc"
+
+.param rsen=1meg cpar=2p
+.csparam half={vdd / 2}
+
+.control
+set num_threads=1
+save v(osc)
+let rf = vector(2)
+let index = 0
+foreach r 1e6 1e4
+  alterparam rsen = $r
+  reset
+  let tper = 4 * $r * 8e-12
+  let tstop = 2.5 * tper
+  let tmax = tper / 1000
+  let tstep = tmax / 10
+  tran $&tstep $&tstop 0 $&tmax
+  meas tran t1 when v(osc)=$&half rise=1
+  meas tran t2 when v(osc)=$&half rise=2
+  let rf[index] = $r / (t2 - t1)
+  let index = index + 1
+end
+let dev = 100 * (rf[1] / rf[0] - 1)
+let dev_abs = abs(dev)
+echo "dev_10k_signed_pct = $&dev"
+echo "dev_10k_pct = $&dev_abs"
+.endc
+.end

@@ -1,0 +1,63 @@
+rdc_ota loop gain in the integrator at 100k, double injection at inn
+
+vdda vdda 0 {vdd}
+iib 0 ib 5u
+vcmsrc vcm_s 0 {vcm}
+rcm vcm_s inp 100
+
+xota vdda 0 inp inn out ib rdc_ota
+
+* excitation at vcm + va through the buffer's output resistance
+vexc exc_s 0 {vcm + va}
+rexc exc_s sen_exc 100
+
+* sensor
+xrsense sen_exc sen_sum 0 sky130_fd_pr__res_high_po w=1 l=307 $ 100k
+xcsense sen_sum sen_exc sky130_fd_pr__cap_mim_m3_1 w=40 l=25 $ 2 pF shunt
+cwire_sum sen_sum 0 30f
+
+* integrating capacitor and rz
+xcint sen_sum cbot sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
+xrz out cbot 0 sky130_fd_pr__res_high_po w=1 l=2.3
+* the inductor holds the operating point, since the capacitor is open at dc
+lhold cbot sen_sum 1G
+
+* comparator input, to be replaced by the rdc_cmp instance
+ccmp out 0 30f
+cwire_out out 0 20f
+
+* loop break: series voltage and shunt current injection
+vprobe inn sen_sum dc 0 ac 1
+iinj 0 sen_sum dc 0 ac 0
+
+.control
+set num_threads=1
+save v(inn) v(sen_sum) v(out) i(vprobe)
+
+op
+let vout_op = v(out)
+echo "vout_op = $&vout_op"
+
+* inp is quiet in ac, so out over inn is the open-loop gain at the real load
+ac dec 40 100 1g
+let tv = -v(sen_sum)/v(inn)
+let aol = db(-v(out)/v(inn))
+meas ac dc_gain_db find aol at=100
+
+* current injection, combined with the voltage run as in middlebrook's method
+alter @vprobe[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 100 1g
+let ip = i(vprobe)
+let ti = -(1 + ip)/ip
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf when loop_db=0 fall=last
+meas ac phase_ugf find loop_deg at=ugf
+let pm = 180 + phase_ugf
+let ugf_mhz = ugf/1e6
+echo "pm_deg = $&pm"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end

@@ -1,0 +1,163 @@
+"""gm/ID and inverter delay tables of the SKY130 devices, from ngspice sweeps.
+
+Run as `python3 -m rdc.tables OUTDIR [--corner tt] [--temp 27]`. The tables are
+generated into the build folder and are not committed.
+"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+
+# device, polarity, lengths (um)
+DEVICES = [
+    ("nfet_01v8_lvt", "n", [0.15, 0.25, 0.5, 1.0, 2.0]),
+    ("pfet_01v8_lvt", "p", [0.35, 0.5, 1.0, 2.0]),
+    ("nfet_01v8", "n", [0.15, 0.5, 1.0, 2.0]),
+    ("pfet_01v8", "p", [0.15, 0.5, 1.0, 2.0]),
+]
+WIDTH = 4.0
+VDS = 0.6
+GM_ID_POINTS = [8, 10, 12, 15, 18, 20]
+INVERTER_LOADS_FF = [5, 10, 20, 50, 100]
+
+
+def junctions(width):
+    """Drain and source area and perimeter of a single finger with 0.29 um diffusion."""
+    return f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
+
+
+def run_ngspice(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    path = folder / "sweep.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0 or "Error" in done.stdout:
+        sys.stderr.write(done.stdout[-2000:] + done.stderr[-2000:])
+        raise RuntimeError(f"ngspice failed in {folder}")
+    return done.stdout
+
+
+def sweep_one(corner, temp, folder, device, polarity, length):
+    sign = 1 if polarity == "n" else -1
+    model = f"@m.xm1.msky130_fd_pr__{device}"
+    deck = "\n".join([
+        f"* gm/id sweep {device} l={length}",
+        f".lib {LIBRARY} {corner}",
+        f".temp {temp}",
+        f"vd d 0 {sign * VDS}",
+        "vg g 0 0",
+        f"xm1 d g 0 0 sky130_fd_pr__{device} w={WIDTH} l={length} nf=1 {junctions(WIDTH)}",
+        ".control",
+        f"save i(vd) {model}[gm] {model}[gds] {model}[cgg] {model}[vth] {model}[vdsat]",
+        f"dc vg 0 {sign * 1.8} {sign * 0.01}",
+        f"wrdata table.txt abs(i(vd)) {model}[gm] {model}[gds] {model}[cgg] abs({model}[vth]) abs({model}[vdsat])",
+        ".endc",
+        ".end",
+    ])
+    place = folder / f"{device}_l{length}"
+    run_ngspice(deck, place)
+    data = np.loadtxt(place / "table.txt")
+    vgs = np.abs(data[:, 0])
+    current, gm, gds, cgg, vth, vdsat = (data[:, 2 * k + 1] for k in range(6))
+    return dict(vgs=vgs, id_w=current / WIDTH, gm_id=gm / np.maximum(current, 1e-18), gain=gm / np.maximum(gds, 1e-18),
+                ft=gm / (2 * math.pi * np.maximum(cgg, 1e-21)), vth=vth, vdsat=vdsat)
+
+
+def sweep(corner, temp, folder, workers=4):
+    jobs = [(device, polarity, length) for device, polarity, lengths in DEVICES for length in lengths]
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        tables = pool.map(lambda job: sweep_one(corner, temp, folder, *job), jobs)
+        return {(device, length): table for (device, _, length), table in zip(jobs, tables)}
+
+
+def inverter_delays(corner, temp, vdd, folder):
+    """Delay of a minimum-length inverter (wn = 1 um, wp = 2 um) against load, driven by a like inverter."""
+    loads = " ".join(f"{load}f" for load in INVERTER_LOADS_FF)
+    deck = "\n".join([
+        "* inverter delay sweep",
+        f".lib {LIBRARY} {corner}",
+        f".temp {temp}",
+        ".param cl=5f",
+        f"vdd vdd 0 {vdd}",
+        "vin in 0 pulse(0 {0} 1n 50p 50p 5n 10n)".format(vdd),
+        ".subckt inv a y vdd",
+        f"xn y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 {junctions(1)}",
+        f"xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 {junctions(2)}",
+        ".ends",
+        "x1 in a vdd inv",
+        "x2 a y vdd inv",
+        "cl y 0 {cl}",
+        ".control",
+        "let rows = 0",
+        f"foreach load {loads}",
+        "  alterparam cl = $load",
+        "  reset",
+        "  tran 5p 12n",
+        f"  meas tran tr trig v(a) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1",
+        f"  meas tran tf trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1",
+        "  echo \"$load $&tr $&tf\" >> delays.txt",
+        "end",
+        ".endc",
+        ".end",
+    ])
+    place = folder / "inverter"
+    if (place / "delays.txt").exists():
+        (place / "delays.txt").unlink()
+    run_ngspice(deck, place)
+    rows = []
+    for line in (place / "delays.txt").read_text().split("\n"):
+        words = line.split()
+        if len(words) == 3:
+            rows.append((float(words[0].rstrip("f")), float(words[1]), float(words[2])))
+    if len(rows) != len(INVERTER_LOADS_FF):
+        raise RuntimeError("inverter delay sweep gave no complete table")
+    return rows
+
+
+def write(results, delays, folder, corner, temp):
+    summary = [f"gm/ID tables, {corner} {temp} C, vds = {VDS} V, w = {WIDTH} um (generated by rdc/tables.py)", ""]
+    summary.append(f"{'device':16} {'l/um':>5} {'gm/id':>6} {'id/w uA/um':>11} {'vgs':>6} {'vdsat':>6} {'gm/gds':>7} {'ft GHz':>7}")
+    for (device, length), table in results.items():
+        header = "vgs id_w gm_id gain ft vth vdsat"
+        stack = np.column_stack([table[key] for key in header.split()])
+        np.savetxt(folder / f"{device}_l{length}.csv", stack, delimiter=",", header=header.replace(" ", ","), comments="")
+        weak = table["id_w"] > 1e-10
+        for target in GM_ID_POINTS:
+            usable = np.where(weak & (table["gm_id"] >= target))[0]
+            if not len(usable):
+                continue
+            at = usable[-1]
+            summary.append(f"{device:16} {length:5.2f} {target:6.0f} {table['id_w'][at] * 1e6:11.4g} {table['vgs'][at]:6.3f} "
+                           f"{table['vdsat'][at]:6.3f} {table['gain'][at]:7.1f} {table['ft'][at] / 1e9:7.2f}")
+    summary += ["", "inverter wn=1 wp=2 l=0.15: load fF, rise ps, fall ps"]
+    summary += [f"{load:6.0f} {rise * 1e12:8.1f} {fall * 1e12:8.1f}" for load, rise, fall in delays]
+    (folder / "summary.txt").write_text("\n".join(summary) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args(argv)
+    folder = args.folder / f"{args.corner}_{args.temp:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    results = sweep(args.corner, args.temp, folder / "runs")
+    delays = inverter_delays(args.corner, args.temp, args.vdd, folder / "runs")
+    write(results, delays, folder, args.corner, args.temp)
+    print((folder / "summary.txt").read_text())
+
+
+if __name__ == "__main__":
+    main()
