@@ -25,7 +25,7 @@ xcell_p cell osc vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(q) v(qb) v(vdda) i(vblock) v(xcmp.decide) v(xcmp.first_n) v(xcmp.first_p) v(xcmp.second_n) v(xcmp.second_p) v(xcmp.third_n) v(xcmp.third_p) v(xcmp.early_b)
+save v(inp) v(inn) v(q) v(qb) v(vdda) i(vblock) v(xcmp.decide)
 tran 20p 760n
 let difference = v(inp) - v(inn)
 let q_level = v(q) - 0.5 * v(vdda)
@@ -36,25 +36,6 @@ meas tran qb_rise when qb_level=0 rise=1 from=100n to=390n
 meas tran cross_rise when difference=0 rise=1 from=500n to=760n
 meas tran q_rise when q_level=0 rise=1 from=500n to=760n
 meas tran qb_fall when qb_level=0 fall=1 from=500n to=760n
-let d1 = v(xcmp.first_p) - v(xcmp.first_n)
-let d2 = v(xcmp.second_p) - v(xcmp.second_n)
-let d3 = v(xcmp.third_p) - v(xcmp.third_n)
-let dd = v(xcmp.decide) - 0.8
-meas tran s1f when d1=0 fall=1 from=100n to=390n
-meas tran s2f when d2=0 rise=1 from=100n to=390n
-meas tran s3f when d3=0 fall=1 from=100n to=390n
-meas tran sdf when dd=0 fall=1 from=100n to=390n
-meas tran s1r when d1=0 rise=1 from=500n to=760n
-meas tran s2r when d2=0 fall=1 from=500n to=760n
-meas tran s3r when d3=0 rise=1 from=500n to=760n
-meas tran sdr when dd=0 rise=1 from=500n to=760n
-meas tran d1a find d1 at=290n
-meas tran d2a find d2 at=290n
-meas tran d3a find d3 at=290n
-meas tran dda find v(xcmp.decide) at=290n
-meas tran d1b find d1 at=250n
-meas tran d2b find d2 at=250n
-meas tran d3b find d3 at=250n
 meas tran iq avg i(vblock) from=150n to=290n
 let delay_fall = (q_fall - cross_fall) * 1e9
 let delay_rise = (q_rise - cross_rise) * 1e9
@@ -63,7 +44,6 @@ let iq_value = -iq * 1e6
 echo "delay_fall_ns = $&delay_fall"
 echo "delay_rise_ns = $&delay_rise"
 echo "skew_ps = $&skew"
-print q_fall qb_rise q_rise qb_fall
 echo "iq_ua = $&iq_value"
 
 * offsets from a dc sweep, the limit of a slow ramp

@@ -14,7 +14,7 @@ foreach r 1e6 1e4
   alterparam rsen = $r
   reset
   let tper = 4 * $r * 8e-12
-  let tstop = 2.5 * tper
+  let tstop = 4 * tper
   let tmax = tper / 1000
   let tstep = tmax / 10
   tran $&tstep $&tstop 0 $&tmax
