@@ -20,5 +20,6 @@ csensor sen_exc sen_sum {cpar}
 * counter input and wire
 cosc osc 0 20f
 
-* start just inside the thresholds, so the first reversal comes within a period
-.ic v(xdut.xcore.vout)={vcm + 0.1} v(sen_sum)={vcm}
+* start with q high, vout just above its threshold and vth on the low tap, so the first
+* reversal comes within half a period and the operating point is not metastable
+.ic v(xdut.xcore.vout)={vcm + 0.1} v(xdut.xcore.vth)={vcm - 0.5 * va} v(sen_sum)={vcm}

@@ -32,8 +32,12 @@ while index < 5
   alter vdda dc = $&supply
   let half = supply / 2
   tran $&tstep $&tstop 0 $&tmax
-  meas tran t1 when v(osc)=$&half rise=1
-  meas tran t2 when v(osc)=$&half rise=2
+  * the period starts at the first rise after a fall, and edges in the first
+  * twentieth of a period are the operating point settling, not reversals
+  let tskip = tper / 20
+  meas tran t0 when v(osc)=$&half fall=1 td=$&tskip
+  meas tran t1 when v(osc)=$&half rise=1 td=$&t0
+  meas tran t2 when v(osc)=$&half rise=2 td=$&t0
   let rf[index] = 1e6 / (t2 - t1)
   let index = index + 1
 end

@@ -13,8 +13,12 @@ let tstop = 2.5 * tper
 let tmax = tper / 1000
 let tstep = tmax / 10
 tran $&tstep $&tstop 0 $&tmax
-meas tran t1 when v(osc)=$&half rise=1
-meas tran t2 when v(osc)=$&half rise=2
+* the period starts at the first rise after a fall, and edges in the first
+* twentieth of a period are the operating point settling, not reversals
+let tskip = tper / 20
+meas tran t0 when v(osc)=$&half fall=1 td=$&tskip
+meas tran t1 when v(osc)=$&half rise=1 td=$&t0
+meas tran t2 when v(osc)=$&half rise=2 td=$&t0
 meas tran i_supply avg i(vdda) from=$&t1 to=$&t2
 let sensor = abs(v(sen_exc) - v(sen_sum)) / 1e6
 meas tran i_sensor avg sensor from=$&t1 to=$&t2

@@ -3,8 +3,10 @@ rdc_buf loop gain at both excitation levels with the sensor load
 vdda vdda 0 {vdd}
 vhigh q_high 0 {vdd}
 vlow q_low 0 0
-ibias_hi vdda ib_hi 5u
-ibias_lo vdda ib_lo 5u
+
+* bias from the channel's own reference; ib_cmp into a load like the comparator's
+xbias vdda 0 ib_hi ib_lo ib_cmp rdc_bias
+xcmp_load ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * excitation references through the switch resistance
 vhisrc vhi 0 {vcm + va}

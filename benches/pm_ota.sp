@@ -1,7 +1,10 @@
 rdc_ota loop gain in the integrator at 100k, double injection at inn
 
 vdda vdda 0 {vdd}
-iib 0 ib 5u
+
+* bias from the channel's own reference; ib_buf into a load like the buffer's
+xbias vdda 0 ib ib_buf ib_cmp rdc_bias
+xbuf_load ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vcmsrc vcm_s 0 {vcm}
 rcm vcm_s inp 100
 
@@ -22,9 +25,14 @@ xrz out cbot 0 sky130_fd_pr__res_high_po w=1 l=2.3
 * the inductor holds the operating point, since the capacitor is open at dc
 lhold cbot sen_sum 1G
 
-* comparator input, to be replaced by the rdc_cmp instance
-ccmp out 0 30f
+* comparator as the load on out, its threshold from the divider tap
+vthsrc vth_s 0 {vcm - 0.5 * va}
+rth vth_s vth 25k
+xcmp vdda 0 out vth q qb osc ib_cmp rdc_cmp
 cwire_out out 0 20f
+cq q 0 30f
+cqb qb 0 30f
+cosc osc 0 20f
 
 * loop break: series voltage and shunt current injection
 vprobe inn sen_sum dc 0 ac 1

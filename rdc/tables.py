@@ -73,7 +73,7 @@ def sweep_one(corner, temp, folder, device, polarity, length):
                 ft=gm / (2 * math.pi * np.maximum(cgg, 1e-21)), vth=vth, vdsat=vdsat)
 
 
-def sweep(corner, temp, folder, workers=4):
+def sweep(corner, temp, folder, workers=2):
     jobs = [(device, polarity, length) for device, polarity, lengths in DEVICES for length in lengths]
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         tables = pool.map(lambda job: sweep_one(corner, temp, folder, *job), jobs)

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any design work, against the specification alone. Concrete cases were
+worked through it from the kit's model files and arithmetic, with no simulation. A second reading of
+the plan and the specification added case R2-1.
+Each finding below names the case that fails, the fix, and the test or run that covers it. Status is
+that of the schematic as it stands, from the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 16 14
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR-1
+     - serious
+     - nsel = 0 at 100 kOhm with rst_n released while osc is high: synchroniser flip-flops reset to 0
+       see a rising edge that never happened, and the first code is a partial gate. A change of nsel
+       and the restart after an overflow do the same.
+     - Reset synchroniser; synchroniser flip-flops reset to 1; nsel registered twice; after reset, a
+       change of nsel or an overflow the counter waits for the first real rising edge, and valid
+       follows a complete gate only.
+     - channel bench (rows convert_tt, convert) judges the first valid code; counter bench cases
+     - Built in rtl/rdc_counter.sv and met in the channel bench at tt, ss and ff. The counter bench
+       cases are not built (pending).
+   * - DR-2
+     - serious
+     - Buffer at ff, 85 C, 1.98 V, input 1.3 V: both input pairs conduct, gm doubles and the phase
+       margin falls to about 41 degrees; the offset at the high level changes pair with temperature.
+     - q steers the buffer's tail current, so the NMOS pair alone serves vhi and the PMOS pair alone
+       serves vlo.
+     - pm_buf at both levels on every corner; drift; buf_step prints the current of the pair that
+       should be off
+     - Built. pm_buf met at every corner at both levels; the off pair carries at most 13 nA (ff).
+   * - DR-3
+     - serious
+     - 100 kOhm, rising reversal: the 1.6 pC Cp charge arrives within the buffer edge and a class-A
+       second stage sinks only its bias, so the summing node rises and the input pair slews.
+     - Class-AB second stage in rdc_ota that sinks and sources 150 uA; the summing-node excursion is
+       part of the loop delay that Rz cancels.
+     - linearity (prints sum_exc_mv at 100 kOhm); lin10k
+     - Built. Linearity is met at every corner, but the summing node still moves 0.2 to 0.4 V, most of
+       it the Cp current through Rz, against the plan's 0.1 V.
+   * - DR-4
+     - serious
+     - Model at 1 MOhm, ss: the two drive amplitudes differ by e and the comparator offsets at 0.7 V
+       and 1.1 V differ by delta, moving T by 0.16 %/mV and 0.31 %/mV; the model had neither term.
+     - The model takes both drive amplitudes and both comparator trip points from block runs at the
+       corner.
+     - model on every corner
+     - The model is not built (pending). buf_step and cmp_delay already print e and delta.
+   * - DR-5
+     - serious
+     - All four resistances in one transient: 100 MOhm needs 10 ms while the 100 kOhm copy reverses
+       6,500 times, about an hour a corner.
+     - Each resistance its own transient in one deck, started at a threshold with .ic, step limit
+       T/1000, 2.5 periods.
+     - CPU time of the linearity bench
+     - Built as planned; the time is in the README.
+   * - DR-6
+     - moderate
+     - 30 mismatch samples of a minute each take the whole CI aim in series.
+     - About 20 s a sample from .ic; samples spread over the cores.
+     - CPU time of the mismatch bench
+     - Built; the time is in the README.
+   * - DR-7
+     - minor
+     - The drift budget gave a 4 mV drift of the buffer's level difference 0.5 %, but the Cp step
+       scales with the actual drive, so it is 0.625 %.
+     - Drift budget re-split: delay 0.5 %, e at most 3 mV (0.47 %), delta at most 1 mV (0.31 %).
+     - drift
+     - Drift is met at every process corner.
+   * - DR-8
+     - minor
+     - pm_ota with the real network: C is open at DC and the sensor pushes 4 uA into the summing node,
+       so the operating point puts vout at a rail.
+     - The bench holds the DC point with a 1 GH inductor across C, breaks the loop by Middlebrook's
+       double injection, and prints vout at the operating point.
+     - pm_ota
+     - Built; vout sits at 0.89 V and the row is met at every corner.
+   * - DR-9
+     - minor
+     - Cap-high die: 16 periods of 1 GOhm exceed 2^24 - 1 and read as an open sensor; at 100 kOhm with
+       nsel = 0 one count is 1 %.
+     - 24 bits kept; the datasheet states the full scale for each nsel and asks for nsel = 2 below
+       1 MOhm.
+     - model sweep at ss; counter bench overflow case
+     - The overflow rule is built in the counter; datasheet, model and counter bench are pending.
+   * - DR-10
+     - minor
+     - Tap settling within 5 ns needs at most 34 fF on a 25 kOhm node.
+     - Target restated: tap within 1 mV 100 ns after a reversal.
+     - sw_settle
+     - Met at tt.
+   * - DR-11
+     - minor
+     - The Cp current also flows through Rz, so the cancelling term is Rz times Ceff, with Ceff between
+       C - Cp and C.
+     - Principle corrected; Ceff taken from a run.
+     - model
+     - Pending with the model.
+   * - DR-12
+     - minor
+     - 10 kOhm stretch: a 6 ns residual is 7.5 %, above 5 %.
+     - Residual budget 3 ns; if 5 % is still missed the row is printed unmet with its best figure.
+     - lin10k (stretch)
+     - Unmet at ss (9.8 %), met at tt and ff; printed and listed.
+   * - R2-1
+     - serious
+     - The core is drawn with a metal spacing error, or with an LVS mismatch that hardly changes its
+       behaviour such as a missing well tap. The extracted netlist still oscillates, and the only
+       configuration, of kind models, has no DRC or LVS row, so a layout that can't be made passes.
+     - When the core is drawn it gets its own configuration of kind analog, with DRC, LVS and a
+       planted layout fault, and linearity, drift and model run on the netlist extracted from that
+       same layout.
+     - the configuration of kind analog for rdc_core
+     - The core is not drawn yet (pending).
