@@ -55,7 +55,7 @@ The Python model is not built, so no figure comes from it.
 
 At 100 kOhm and tt the channel oscillates with a period of 3.26 us, 2.0 % above 4R(GC - Cp) = 3.2 us,
 and the counter reads 104 counts against 104.4 expected (channel bench, same run). The summing node
-moves 0.32 V at tt and 0.41 V at ff for a few nanoseconds after each reversal at 100 kOhm (sum_exc_mv
+moves 0.32 V at tt and 0.41 V at ff after each reversal at 100 kOhm (sum_exc_mv
 of the linearity bench), most of it the Cp charge through Rz.
 
 In the same run the linearity bench took about 30 s a corner, the mismatch bench about 12 s a sample
