@@ -5,12 +5,12 @@ rsupply supply vdda 10
 
 xbias vdda 0 ib_ota ib_buf ib_cmp rdc_bias
 
-* each receiving block sinks its reference through its own diode
+* each receiving block sinks its reference through its own diode, sized as in that block
 vsense_ota ib_ota ota_diode 0
 vsense_buf ib_buf buf_diode 0
 vsense_cmp ib_cmp cmp_diode 0
-xload_ota ota_diode ota_diode 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload_buf buf_diode buf_diode 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_ota ota_diode ota_diode 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xload_buf buf_diode buf_diode 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cmp cmp_diode cmp_diode 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
