@@ -1,4 +1,6 @@
-rdc_buf loop gain at both excitation levels with the sensor load
+rdc_buf loop gain at both excitation levels with the sensor at 10k, 100k and 100M
+
+.param rsen=100k
 
 vdda vdda 0 {vdd}
 vhigh q_high 0 {vdd}
@@ -21,60 +23,68 @@ rsum_lo sum_s sum_lo 100
 
 * high level, q high
 xhi vdda 0 in_hi out_hi fb_hi q_high q_low ib_hi rdc_buf
-xsensor_hi out_hi sum_hi 0 sky130_fd_pr__res_high_po w=1 l=306.5
-xshunt_hi out_hi sum_hi sky130_fd_pr__cap_mim_m3_1 w=20 l=25 m=2
+rsensor_hi out_hi sum_hi {rsen}
+csensor_hi out_hi sum_hi 2p
 cwire_hi out_hi 0 100f
 vinj_hi fb_hi out_hi dc 0 ac 1
 iinj_hi 0 fb_hi dc 0 ac 0
 
 * low level, q low
 xlo vdda 0 in_lo out_lo fb_lo q_low q_high ib_lo rdc_buf
-xsensor_lo out_lo sum_lo 0 sky130_fd_pr__res_high_po w=1 l=306.5
-xshunt_lo out_lo sum_lo sky130_fd_pr__cap_mim_m3_1 w=20 l=25 m=2
+rsensor_lo out_lo sum_lo {rsen}
+csensor_lo out_lo sum_lo 2p
 cwire_lo out_lo 0 100f
 vinj_lo fb_lo out_lo dc 0 ac 1
 iinj_lo 0 fb_lo dc 0 ac 0
 
 .control
 set num_threads=1
-
-* voltage injection
 save v(out_hi) v(fb_hi) i(vinj_hi) v(out_lo) v(fb_lo) i(vinj_lo)
-ac dec 50 10k 2g
-let tv_hi = -v(out_hi) / v(fb_hi)
-let tv_lo = -v(out_lo) / v(fb_lo)
 
-* current injection
-alter @vinj_hi[acmag] = 0
-alter @vinj_lo[acmag] = 0
-alter @iinj_hi[acmag] = 1
-alter @iinj_lo[acmag] = 1
-ac dec 50 10k 2g
-let ti_hi = i(vinj_hi) / (1 - i(vinj_hi))
-let ti_lo = i(vinj_lo) / (1 - i(vinj_lo))
+foreach r 10k 100k 100meg
+  alterparam rsen = $r
+  reset
 
-* middlebrook combination
-let t_hi = (ac1.tv_hi * ti_hi - 1) / (ac1.tv_hi + ti_hi + 2)
-let t_lo = (ac1.tv_lo * ti_lo - 1) / (ac1.tv_lo + ti_lo + 2)
-let gain_hi = db(t_hi)
-let gain_lo = db(t_lo)
-let phase_hi = 180 / pi * cph(t_hi)
-let phase_lo = 180 / pi * cph(t_lo)
-meas ac ugf_hi when gain_hi = 0
-meas ac ugf_lo when gain_lo = 0
-meas ac phase_ugf_hi find phase_hi when gain_hi = 0
-meas ac phase_ugf_lo find phase_lo when gain_lo = 0
-meas ac gain_10khz_hi find gain_hi at=10k
-meas ac gain_10khz_lo find gain_lo at=10k
-let pm_hi = 180 + phase_ugf_hi
-let pm_lo = 180 + phase_ugf_lo
-let ugf_hi_mhz = ugf_hi / 1e6
-let ugf_lo_mhz = ugf_lo / 1e6
-echo "pm_deg = $&pm_hi"
-echo "pm_deg = $&pm_lo"
-echo "pm_hi_deg = $&pm_hi"
-echo "pm_lo_deg = $&pm_lo"
-echo "ugf_hi_mhz = $&ugf_hi_mhz"
-echo "ugf_lo_mhz = $&ugf_lo_mhz"
+  * voltage injection
+  alter @vinj_hi[acmag] = 1
+  alter @vinj_lo[acmag] = 1
+  alter @iinj_hi[acmag] = 0
+  alter @iinj_lo[acmag] = 0
+  ac dec 50 10k 2g
+  set voltage_plot = $curplot
+  let tv_hi = -v(out_hi) / v(fb_hi)
+  let tv_lo = -v(out_lo) / v(fb_lo)
+
+  * current injection
+  alter @vinj_hi[acmag] = 0
+  alter @vinj_lo[acmag] = 0
+  alter @iinj_hi[acmag] = 1
+  alter @iinj_lo[acmag] = 1
+  ac dec 50 10k 2g
+  let ti_hi = i(vinj_hi) / (1 - i(vinj_hi))
+  let ti_lo = i(vinj_lo) / (1 - i(vinj_lo))
+
+  * middlebrook combination
+  let t_hi = ({$voltage_plot}.tv_hi * ti_hi - 1) / ({$voltage_plot}.tv_hi + ti_hi + 2)
+  let t_lo = ({$voltage_plot}.tv_lo * ti_lo - 1) / ({$voltage_plot}.tv_lo + ti_lo + 2)
+  let gain_hi = db(t_hi)
+  let gain_lo = db(t_lo)
+  let phase_hi = 180 / pi * cph(t_hi)
+  let phase_lo = 180 / pi * cph(t_lo)
+  meas ac ugf_hi when gain_hi = 0
+  meas ac ugf_lo when gain_lo = 0
+  meas ac phase_ugf_hi find phase_hi when gain_hi = 0
+  meas ac phase_ugf_lo find phase_lo when gain_lo = 0
+  let pm_hi = 180 + phase_ugf_hi
+  let pm_lo = 180 + phase_ugf_lo
+  let ugf_hi_mhz = ugf_hi / 1e6
+  let ugf_lo_mhz = ugf_lo / 1e6
+  echo "pm_deg = $&pm_hi"
+  echo "pm_deg = $&pm_lo"
+  echo "pm_hi_deg_$r = $&pm_hi"
+  echo "pm_lo_deg_$r = $&pm_lo"
+  echo "ugf_hi_mhz_$r = $&ugf_hi_mhz"
+  echo "ugf_lo_mhz_$r = $&ugf_lo_mhz"
+end
 .endc
 .end

@@ -1,4 +1,6 @@
-rdc_ota loop gain in the integrator at 100k, double injection at inn
+rdc_ota loop gain in the integrator with the sensor at 10k, 100k and 100M, double injection at inn
+
+.param rsen=100k
 
 vdda vdda 0 {vdd}
 
@@ -14,14 +16,14 @@ xota vdda 0 inp inn out ib rdc_ota
 vexc exc_s 0 {vcm + va}
 rexc exc_s sen_exc 100
 
-* sensor
-xrsense sen_exc sen_sum 0 sky130_fd_pr__res_high_po w=1 l=307 $ 100k
-xcsense sen_sum sen_exc sky130_fd_pr__cap_mim_m3_1 w=40 l=25 $ 2 pF shunt
+* sensor with its shunt capacitance
+rsensor sen_exc sen_sum {rsen}
+csensor sen_exc sen_sum 2p
 cwire_sum sen_sum 0 30f
 
 * integrating capacitor and rz
 xcint sen_sum cbot sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
-xrz out cbot 0 sky130_fd_pr__res_high_po w=1 l=2.3
+xrz out cbot 0 sky130_fd_pr__res_high_po w=1.41 l=4.44
 * the inductor holds the operating point, since the capacitor is open at dc
 lhold cbot sen_sum 1G
 
@@ -42,30 +44,39 @@ iinj 0 sen_sum dc 0 ac 0
 set num_threads=1
 save v(inn) v(sen_sum) v(out) i(vprobe)
 
-op
-let vout_op = v(out)
-echo "vout_op = $&vout_op"
+foreach r 10k 100k 100meg
+  alterparam rsen = $r
+  reset
+  alter @vprobe[acmag] = 1
+  alter @iinj[acmag] = 0
+  op
+  let vout_op = v(out)
+  echo "vout_op_$r = $&vout_op"
 
-* inp is quiet in ac, so out over inn is the open-loop gain at the real load
-ac dec 40 100 1g
-let tv = -v(sen_sum)/v(inn)
-let aol = db(-v(out)/v(inn))
-meas ac dc_gain_db find aol at=100
+  * inp is quiet in ac, so out over inn is the open-loop gain at the real load
+  ac dec 40 100 1g
+  set voltage_plot = $curplot
+  let tv = -v(sen_sum) / v(inn)
+  let aol = db(-v(out) / v(inn))
+  meas ac dc_gain_db find aol at=100
+  echo "dc_gain_db_$r = $&dc_gain_db"
 
-* current injection, combined with the voltage run as in middlebrook's method
-alter @vprobe[acmag]=0
-alter @iinj[acmag]=1
-ac dec 40 100 1g
-let ip = i(vprobe)
-let ti = -(1 + ip)/ip
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac ugf when loop_db=0 fall=last
-meas ac phase_ugf find loop_deg at=ugf
-let pm = 180 + phase_ugf
-let ugf_mhz = ugf/1e6
-echo "pm_deg = $&pm"
-echo "ugf_mhz = $&ugf_mhz"
+  * current injection, combined with the voltage run as in middlebrook's method
+  alter @vprobe[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 100 1g
+  let ip = i(vprobe)
+  let ti = -(1 + ip) / ip
+  let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac ugf when loop_db=0 fall=last
+  meas ac phase_ugf find loop_deg at=ugf
+  let pm = 180 + phase_ugf
+  let ugf_mhz = ugf / 1e6
+  echo "pm_deg = $&pm"
+  echo "pm_deg_$r = $&pm"
+  echo "ugf_mhz_$r = $&ugf_mhz"
+end
 .endc
 .end

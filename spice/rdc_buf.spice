@@ -44,8 +44,8 @@ xout_n out gate_n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.
 
 * miller compensation with nulling resistors
 xcomp_p gate_p comp_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF, half of the 0.58 pF that puts the unity-gain frequency near 40 MHz
-xnull_p comp_p out vssa sky130_fd_pr__res_high_po w=1 l=4 $ 1.7k, about 2/gm of the output stage, puts the miller zero in the left half plane
+xnull_p comp_p out vssa sky130_fd_pr__res_high_po w=1 l=7 $ 2.9k, well above 1/gm of the output stage, so the miller zero adds phase lead at crossover
 xcomp_n gate_n comp_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as xcomp_p
-xnull_n comp_n out vssa sky130_fd_pr__res_high_po w=1 l=4 $ as xnull_p
+xnull_n comp_n out vssa sky130_fd_pr__res_high_po w=1 l=7 $ as xnull_p
 
 .ends rdc_buf
