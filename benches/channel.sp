@@ -3,7 +3,7 @@ rdc channel converting 100 kOhm with the counter at one period
 .include "$ROOT/benches/channel_fixture.inc"
 
 .param rsen=100k cpar=2p fclk=32meg trel=2u
-.csparam rsen={rsen} cpar={cpar} fclk={fclk} tgate={trel + 100n} half={vdd / 2}
+.csparam rsen={rsen} cpar={cpar} fclk={fclk} trel={trel} tgate={trel + 100n} half={vdd / 2}
 
 * counter clock, reset and gate select, with real edges
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {0.5 / fclk - 1n} {1 / fclk})
@@ -24,17 +24,30 @@ adac [dovf dvalid d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 
 .control
 set num_threads=1
 save v(osc) v(valid) v(ovf) v(sen_sum) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16) v(c17) v(c18) v(c19) v(c20) v(c21) v(c22) v(c23)
-tran 0.5n 12u 0 2n
+let tper = 4 * rsen * 8e-12
+let tshort = tper / 10
+* the ramp crosses the comparator's 100 uV decision band in 100u*rsen*20p/va
+let tfine = 100e-6 * rsen * 20e-12 / 0.4 / 10
+if tfine < 0.1e-9
+  let tfine = 0.1e-9
+end
+
+* the co-simulated counter runs once per process, so a second pass with fine windows is not
+* possible here: the whole run takes the step that resolves the comparator's decision
+let tstop = trel + 3.5 * tper
+tran 0.05n $&tstop 0 $&tfine
+wrdata fine v(osc)
 let code = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11) + 4096*v(c12) + 8192*v(c13) + 16384*v(c14) + 32768*v(c15) + 65536*v(c16) + 131072*v(c17) + 262144*v(c18) + 524288*v(c19) + 1048576*v(c20) + 2097152*v(c21) + 4194304*v(c22) + 8388608*v(c23)
 
 * gate of the first valid code: the first two osc rises after reset release
-meas tran t_gate_start when v(osc)=$&half rise=1 td=$&tgate
-meas tran t_gate_end when v(osc)=$&half rise=2 td=$&tgate
+set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --after $&tgate --first-rise --shortest $&tshort` )
+let t_gate_start = $cycle[1]
+let t_gate_end = t_gate_start + $cycle[2]
 meas tran t_valid when v(valid)=0.5 rise=1
 let t_read = t_valid + 5e-9
 meas tran code_first find code at=$&t_read
 meas tran ovf_first find v(ovf) at=$&t_read
-let period = t_gate_end - t_gate_start
+let period = $cycle[2]
 let expected = period * fclk
 let err = abs(code_first - expected)
 let valid_lag_ns = (t_valid - t_gate_end) * 1e9
@@ -47,6 +60,8 @@ let ideal = 4 * rsen * (0.5 * 20e-12 - cpar)
 let period_err_pct = (period / ideal - 1) * 100
 echo "period_us = $&period_us"
 echo "period_err_pct = $&period_err_pct"
+let rf = rsen / period
+echo "rf_ohm_hz = $&rf"
 echo "code = $&code_first"
 echo "code_expected = $&expected"
 echo "valid_lag_ns = $&valid_lag_ns"

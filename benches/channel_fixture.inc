@@ -1,6 +1,11 @@
 * channel with its sensor, supplies and references
 
+.include "$ROOT/spice/rdc_ota.spice"
+.include "$ROOT/spice/rdc_cmp.spice"
+.include "$ROOT/spice/rdc_sw.spice"
 .include "$ROOT/spice/rdc_core.spice"
+.include "$ROOT/spice/rdc_buf.spice"
+.include "$ROOT/spice/rdc_bias.spice"
 .include "$ROOT/spice/rdc_channel.spice"
 
 vdda vdda 0 {vdd}
@@ -20,6 +25,16 @@ csensor sen_exc sen_sum {cpar}
 * counter input and wire
 cosc osc 0 20f
 
-* start with q high, vout just above its threshold and vth on the low tap, so the first
-* reversal comes within half a period and the operating point is not metastable
-.ic v(xdut.xcore.vout)={vcm + 0.1} v(xdut.xcore.vth)={vcm - 0.5 * va} v(sen_sum)={vcm}
+* start as just after a rising reversal: q high, vout at the upper threshold and vth on the low
+* tap. Starting nearer the low threshold let the integrator's settling dip reach it, and the
+* comparator chattered for the first few ns in some mismatch samples.
+.ic v(xdut.xcore.vout)={vcm + 0.5 * va} v(xdut.xcore.vth)={vcm - 0.5 * va} v(sen_sum)={vcm}
+
+* tight truncation-error control, so that the step follows the comparator's own edges once its
+* decision node moves; with the default trtol of 7 a 5 ns step split a reversal at 10 MOhm and ff
+.options trtol=1
+
+* marker for the benches' fine-step windows: each PWL corner is a breakpoint of the
+* transient, and the source drives only its own resistor
+vmark mark 0 pwl(0 0 1 0)
+rmark mark 0 1meg

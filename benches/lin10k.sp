@@ -17,14 +17,26 @@ foreach r 1e6 1e4
   let tstop = 4 * tper
   let tmax = tper / 1000
   let tstep = tmax / 10
-  tran $&tstep $&tstop 0 $&tmax
-  * the period starts at the first rise after a fall, and edges in the first
-  * twentieth of a period are the operating point settling, not reversals
   let tskip = tper / 20
-  meas tran t0 when v(osc)=$&half fall=1 td=$&tskip
-  meas tran t1 when v(osc)=$&half rise=1 td=$&t0
-  meas tran t2 when v(osc)=$&half rise=2 td=$&t0
-  let rf[index] = $r / (t2 - t1)
+  let tshort = tper / 10
+  let reach = tper / 100
+  * the ramp crosses the comparator's 100 uV decision band in 100u*r*20p/va
+  let tfine = 100e-6 * $r * 20e-12 / 0.4 / 10
+  if tfine < 0.1e-9
+    let tfine = 0.1e-9
+  end
+
+  * pass 1 finds the reversals, pass 2 holds the step to tfine around each
+  alter @vmark[pwl] = [ 0 0 $&tstop 0 ]
+  tran $&tstep $&tstop 0 $&tmax
+  wrdata coarse v(osc)
+  set made = `python3 $ROOT/rdc/period.py marks coarse --level $&half --reach $&reach --step $&tfine --stop $&tstop --out marks.raw`
+  load marks.raw
+  alter @vmark[pwl] = marks
+  tran $&tstep $&tstop 0 $&tmax
+  wrdata fine v(osc)
+  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --after $&tskip --shortest $&tshort --reference coarse --reach $&reach` )
+  let rf[index] = $r / $cycle[2]
   let index = index + 1
 end
 let dev = 100 * (rf[1] / rf[0] - 1)

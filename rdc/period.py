@@ -63,18 +63,126 @@ def period(times, values, level, edge, skip=0):
     return (found[-1] - found[0]) / (len(found) - 1)
 
 
+def reversals(times, values, level):
+    """Every crossing of level in time order, as (time, edge)."""
+    found = [(time, "rise") for time in crossings(times, values, level, "rise")]
+    found += [(time, "fall") for time in crossings(times, values, level, "fall")]
+    return sorted(found)
+
+
+def refuse_runts(found, after, shortest):
+    """Fail on any level, after the given time, that lasts less than shortest.
+
+    A level that short is a reversal that split in two, and a period taken across it is wrong.
+    """
+    times = [time for time, _ in found if time > after]
+    for start, end in zip(times, times[1:]):
+        if end - start < shortest:
+            raise WaveformError(f"a level from {start:.6e} s lasts {end - start:.3e} s, less than {shortest:.3e} s")
+
+
+def cycle(found, after, first_rise=False):
+    """Start and length of the first whole cycle after the given time, from rise to rise.
+
+    The cycle starts at the first rise that follows the first fall after that time, or with
+    first_rise at the first rise itself (a counter gate that opens on the first rising edge).
+    """
+    start = after
+    if not first_rise:
+        falls = [time for time, edge in found if edge == "fall" and time > after]
+        if not falls:
+            raise WaveformError(f"no falling edge after {after:.6e} s")
+        start = falls[0]
+    rises = [time for time, edge in found if edge == "rise" and time > start]
+    if len(rises) < 2:
+        raise WaveformError(f"{len(rises)} rising edges after {start:.6e} s; a period needs two")
+    return rises[0], rises[1] - rises[0]
+
+
+def marks(found, reach, step, stop):
+    """Time and value pairs of a flat marker source with a breakpoint every step within reach of each crossing.
+
+    ngspice lands on every corner of a PWL source, so the marker holds the time step to step there.
+    """
+    if step <= 0 or reach <= 0 or stop <= 0:
+        raise ValueError("reach, step and stop must be positive")
+    points = set()
+    for time, _ in found:
+        start, end = max(0.0, time - reach), min(stop, time + reach)
+        count = int((end - start) / step + 1e-6)
+        points.update(round(start + index * step, 15) for index in range(count + 1))
+    points.update((0.0, stop))
+    pairs = []
+    for time in sorted(points):
+        pairs += [time, 0.0]
+    return pairs
+
+
+def write_raw(path, name, values):
+    """One vector in ngspice's ASCII raw format, for the deck's load command."""
+    lines = ["Title: " + name, "Date: none", "Plotname: " + name, "Flags: real", "No. Variables: 1",
+             f"No. Points: {len(values)}", "Variables:", f"\t0\t{name}\tnotype", "Values:"]
+    lines += [f" {index}\t{value:.12e}" for index, value in enumerate(values)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def refuse_unresolved(found, reference, after, reach):
+    """Fail on a crossing after the given time with no reference crossing within reach.
+
+    The reference crossings placed the fine steps, so such a crossing was taken at the coarse step.
+    """
+    marked = [time for time, _ in reference]
+    for time, _ in found:
+        if time > after and not any(abs(time - other) <= reach for other in marked):
+            raise WaveformError(f"the reversal at {time:.6e} s lies outside every fine-step window")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the period of a wrdata waveform on both edges.")
-    parser.add_argument("file", type=Path)
-    parser.add_argument("--level", type=float, required=True)
-    parser.add_argument("--column", type=int, default=0, help="which saved vector, from 0")
-    parser.add_argument("--skip", type=int, default=0, help="crossings to leave out at the start")
-    parser.add_argument("--name", default="period", help="prefix of the printed figures")
+    parser = argparse.ArgumentParser(description="Periods and reversals of a wrdata waveform.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    edges = commands.add_parser("edges", help="mean period on both edges")
+    edges.add_argument("--skip", type=int, default=0, help="crossings to leave out at the start")
+    edges.add_argument("--name", default="period", help="prefix of the printed figures")
+
+    window = commands.add_parser("marks", help="breakpoints of a marker source around each reversal")
+    window.add_argument("--reach", type=float, required=True, help="half width of each window, s")
+    window.add_argument("--step", type=float, required=True, help="time step inside a window, s")
+    window.add_argument("--stop", type=float, required=True, help="end of the transient, s")
+    window.add_argument("--out", type=Path, required=True, help="raw file that holds the vector marks")
+
+    single = commands.add_parser("cycle", help="one period, refusing runts and unresolved reversals")
+    single.add_argument("--after", type=float, required=True, help="edges before this time are settling, s")
+    single.add_argument("--shortest", type=float, required=True, help="shortest level that is not a runt, s")
+    single.add_argument("--reference", type=Path, help="waveform whose reversals placed the fine steps")
+    single.add_argument("--reach", type=float, help="half width of the fine-step windows, s")
+    single.add_argument("--first-rise", action="store_true", help="start at the first rise after --after")
+
+    for command in (edges, window, single):
+        command.add_argument("file", type=Path)
+        command.add_argument("--level", type=float, required=True)
+        command.add_argument("--column", type=int, default=0, help="which saved vector, from 0")
     args = parser.parse_args(argv)
+
     try:
         times, values = read_wrdata(args.file, args.column)
-        for edge in ("rise", "fall"):
-            print(f"{args.name}_{edge} = {period(times, values, args.level, edge, args.skip):.9e}")
+        if args.command == "edges":
+            for edge in ("rise", "fall"):
+                print(f"{args.name}_{edge} = {period(times, values, args.level, edge, args.skip):.9e}")
+        elif args.command == "marks":
+            pairs = marks(reversals(times, values, args.level), args.reach, args.step, args.stop)
+            write_raw(args.out, "marks", pairs)
+            print(f"{len(pairs) // 2} breakpoints")
+        else:
+            found = reversals(times, values, args.level)
+            refuse_runts(found, args.after, args.shortest)
+            if args.reference is not None:
+                if args.reach is None:
+                    parser.error("--reference needs --reach")
+                reference = reversals(*read_wrdata(args.reference, args.column), args.level)
+                refuse_unresolved(found, reference, args.after, args.reach)
+            start, length = cycle(found, args.after, args.first_rise)
+            print(f"{start:.12e} {length:.12e}")
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

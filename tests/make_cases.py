@@ -21,6 +21,14 @@ def level(time):
     return LOW
 
 
+def split(time):
+    """The clean waveform with its second fall split: low for 30 ns, high for 30 ns, then low."""
+    second_fall = FIRST_RISE + PERIOD + HIGH
+    if second_fall + 30e-9 <= time < second_fall + 60e-9:
+        return HIGH_LEVEL
+    return level(time)
+
+
 def main():
     folder = Path(__file__).parent / "cases"
     folder.mkdir(exist_ok=True)
@@ -29,6 +37,8 @@ def main():
         time = index * STEP
         rows.append(f" {time:.9e}  {level(time):.9e}  {time:.9e}  {1.8 - level(time):.9e}")
     (folder / "osc_3u2_duty30.txt").write_text("\n".join(rows) + "\n")
+    runt = [f" {index * STEP:.9e}  {split(index * STEP):.9e}" for index in range(int(4.3 * PERIOD / STEP))]
+    (folder / "osc_3u2_runt.txt").write_text("\n".join(runt) + "\n")
     garbled = rows[:50] + [" 5.000000000e-07  1.7e+00 oops"] + rows[50:80]
     (folder / "osc_garbled.txt").write_text("\n".join(garbled) + "\n")
 
