@@ -4,18 +4,11 @@
 
 * integrator
 xota vdda vssa vcm sen_sum vout ib_ota rdc_ota
-xrz vout cbot vssa sky130_fd_pr__res_high_po w=1 l=2.3 $ about 1k, rz*ceff near the loop delay at 100k
+xrz vout cbot vssa sky130_fd_pr__res_high_po w=1.41 l=4.44 $ about 1.3k, rz*ceff balances the loop delay of the slow and fast corners at 100k; w=1.41 is a width the kit draws
 xcint sen_sum cbot sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 $ 16 units of 1.25 pF make the 20 pF, top plate on sen_sum
 
 * comparator and switches
 xcmp vdda vssa vout vth q qb osc ib_cmp rdc_cmp
 xsw vdda vssa vcm vhi vlo q qb vexr vth rdc_sw
-
-* estimated wire loads
-cw_vout vout vssa 20f
-cw_vth vth vssa 15f
-cw_sum sen_sum vssa 30f
-cw_q q vssa 25f
-cw_qb qb vssa 25f
 
 .ends rdc_core

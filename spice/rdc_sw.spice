@@ -2,9 +2,9 @@
 
 .subckt rdc_sw vdda vssa vcm vhi vlo q qb vexr vth
 
-* dividers, two equal 47k units each, tap at vcm +- va/2
+* dividers, two equal 51k units each, tap at vcm +- va/2
 * 4 uA a divider keeps reference load at 8 uA while the tap source stays near 25k
-xrh1 vcm tap_hi vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ about 47k, w=0.35 is the narrowest pitch for matching units
+xrh1 vcm tap_hi vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ about 51k, w=0.35 is the narrowest pitch for matching units; drawn as two l=25 halves
 xrh2 tap_hi vhi vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ equal unit, so G = 0.5 by ratio alone
 xrl1 vcm tap_lo vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ as xrh1
 xrl2 tap_lo vlo vssa sky130_fd_pr__res_high_po w=0.35 l=50 $ as xrh2
