@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work, against the specification alone. Concrete cases were
 worked through it from the kit's model files and arithmetic, with no simulation. A second reading of
-the plan and the specification added case R2-1.
+the plan and the specification added case R2-1. A review of the landed netlists, benches and
+waveforms, with the benches run again at 10 kOhm, 100 kOhm and 100 MOhm and at the crossings of the
+ranges, added cases DR-13 to DR-16 (DR-15, on the datasheet, is open with the datasheet).
 Each finding below names the case that fails, the fix, and the test or run that covers it. Status is
 that of the schematic as it stands, from the runs named in the README.
 
@@ -119,4 +121,39 @@ that of the schematic as it stands, from the runs named in the README.
        planted layout fault, and linearity, drift and model run on the netlist extracted from that
        same layout.
      - the configuration of kind analog for rdc_core
-     - The core is not drawn yet (pending).
+     - Built: signoff/rdc_core.toml, of kind analog, checks DRC (KLayout and Magic), LVS and
+       extraction of rdc_core and runs the linearity bench on the extracted core; the planted fault
+       core_missing_vout_via (a via left out between the comparator input and the op-amp output) is
+       caught by LVS. signoff/rdc.toml simulates the same extracted core in its channel benches.
+   * - DR-13
+     - serious
+     - pm_ota and pm_buf judged the sensor at 100 kOhm only. With 100 MOhm the margins fall, and at
+       slow transistors with low resistors and capacitors, -40 C and 1.62 V, the op-amp held 53.7
+       degrees and the buffer 56.5 degrees.
+     - The op-amp's nulling resistor went from 3.6 to 5.8 kOhm and the buffer's from 1.7 to
+       2.9 kOhm (see the two phase margin entries of Design failures). Both benches now judge the sensor at
+       10 kOhm, 100 kOhm and 100 MOhm.
+     - pm_ota and pm_buf at every corner; the crossing runs (Corner crossings)
+     - Met at every corner and crossing for every sensor value; the worst figures are in the README
+       and in Corner crossings.
+   * - DR-14
+     - moderate
+     - A user who wants the code for a given sensor had no command.
+     - ``make convert R=... CORNER=...`` runs the whole channel with the counter through signoff sim
+       and prints the code, the period, R·f and the run folder; a bad R or CORNER gets an error and
+       no run.
+     - tests/test_convert.py; the README's first command
+     - Built.
+   * - DR-16
+     - serious
+     - In 2 of 300 fixed-seed mismatch samples a reversal split into a runt, and the mismatch bench
+       measured the period across it (48.9 % in one sample). A step of a thousandth of the period
+       crossed the comparator's decision in one or two steps.
+     - Every bench that takes a period runs a second transient whose step is held, near each
+       reversal found by the first, to a tenth of the time the ramp takes to cross the comparator's
+       100 uV decision band; rdc/period.py refuses a level shorter than a tenth of a period and a
+       reversal outside the fine windows, and the run then fails. Resolving the decision exposed a
+       real split reversal at ff, which a Schmitt trigger in the comparator's output stage removed.
+     - tests/test_period.py (a split waveform must fail); ``make mismatch300``
+     - Built. ``make mismatch300`` on the extracted core: 300 of 300 samples measured, none
+       refused, the worst 0.51 % at 100 kOhm.

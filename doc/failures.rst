@@ -94,3 +94,92 @@ initial conditions had forced, and the bench took its 1 MOhm period from that gl
 conditions now also set the threshold node, so the comparator starts in a definite state, and every
 bench that starts from initial conditions takes the period from the first rise that follows a fall
 later than a twentieth of a period. The same sample then reads 0.05 %.
+
+Integrator op-amp phase margin with a 100 MOhm sensor
+-----------------------------------------------------
+
+With the sensor as a plain resistor the op-amp held 61 degrees at ss with 100 MOhm, but only 53.7
+degrees with slow transistors, low resistors and capacitors, -40 C and 1.62 V. The nulling resistor
+Rc (3.6 kOhm) sat too close to 1/gm of the class-AB output stage there, so the Miller zero moved up
+past the crossover and gave little phase lead, while the low Miller capacitance raised the crossover
+itself. Rc went to 5.8 kOhm (w = 1.41 um, a width the kit draws, l = 24 um), which puts the zero near
+30 MHz. The worst margin over every corner, crossing and sensor value is now 62 degrees
+(pm_ota, crossing runs).
+
+Excitation buffer phase margin with a 100 MOhm sensor
+-----------------------------------------------------
+
+The buffer showed 56.5 degrees at the high level with a 100 MOhm sensor, slow transistors, low
+passives, -40 C and 1.62 V, because a light resistive load leaves only the Miller zero to add phase.
+The nulling resistors went from 1.7 to 2.9 kOhm, which gives 59.3 degrees there and shortens the
+charge-equivalent step delay by 0.2 ns at ss.
+
+Period measured with a coarse time step
+---------------------------------------
+
+The linearity and mismatch benches took the period from a transient whose step was limited to a
+thousandth of the period. Across the comparator's decision such a step is several times the time the
+ramp needs to cross the comparator's 100 uV decision band. Linearity read 0.74 % at ss in the last
+sign-off run before the change, and 0.04 % and 0.06 % at tt and ff once the decision was resolved
+(signoff sim, schematic). In the design review's 300-sample mismatch run two samples split a
+reversal into a runt and the bench measured across it, and a rerun here after the op-amp change read
+four of 300 samples at 50 % to 100 %. Every bench that takes a period now runs twice: the first
+transient finds the reversals, and the second holds the step, by the breakpoints of a marker source,
+to a tenth of the band-crossing time (at least 0.1 ns) within a hundredth of a period of each.
+rdc/period.py then refuses a level shorter than a tenth of a period and a reversal that fell outside
+the fine windows, and the run fails instead of reporting a figure.
+
+A 5 ns window step at 10 MOhm still split a reversal at ff, because ngspice's default truncation
+error tolerance (trtol = 7) let the step stay long while the comparator's decision node moved. With
+trtol = 1 in the channel fixture the same run is clean at the same cost, and so was a run with 0.5 ns
+windows.
+
+The channel bench can't take a second transient, since Icarus in d_cosim starts once per ngspice
+process and reported no ports on the second run. It runs once at the fine step throughout.
+
+Split reversal at the fast corner
+---------------------------------
+
+With the comparator's decision resolved, the rising reversal at 1 MOhm split at ff, 85 C, 1.98 V:
+osc rose, fell 0.8 ns later and rose again. The decision node of the comparator is a cascoded,
+high-impedance node that moves slowly at 1 MOhm, and the gate-drain charge of the first output
+inverter pulled it back by about 0.17 V when the inverter switched, below its own trip point. The
+first inverter became a Schmitt trigger, whose hysteresis at the decision node (a few hundred
+millivolts, some 30 uV at the input) is larger than the kick. The comparator's delay rose by
+0.6 to 0.9 ns, which Rz cancels with the rest of the loop delay.
+
+Chatter at the start of mismatch samples
+----------------------------------------
+
+The channel benches start from initial conditions with vout 0.1 V above the lower threshold. When
+the initial conditions are released the integrator settles with a dip of about 0.15 V, and in some
+mismatch samples it reached the threshold, so the comparator toggled for the first 15 ns. The two
+passes of a bench then disagreed about every later reversal, and 11 of 300 samples failed. The
+benches now start as just after a rising reversal, with vout at the upper threshold.
+
+Core layout
+-----------
+
+The core was drawn block by block and each block was matched alone before assembly. These failures
+were met on the way, each found by the DRC or LVS of the block.
+
+- Devices whose gate is contacted on one side only are not centred on their origin in the kit's
+  generator (a w = 4 um PMOS spans -1.82 to 2.18 um). Placed by half their width, comparator devices
+  pushed their drains into the supply rail, and LVS shorted three nets to vdda. Devices are now
+  placed by the diffusion box read from the generated cell.
+- Contact centres off the 5 nm grid came out 0.175 um wide after snapping (ct.1), and tap contacts
+  at a 0.34 um pitch broke the contact spacing. Centres are rounded to 10 nm and taps use a 0.36 um
+  pitch.
+- Neighbouring cells each carried their own implant, which left nsdm and psdm gaps of 0.05 to
+  0.34 um against the 0.38 um rule. Each row now gets one implant box, and tap rows end 0.4 um
+  inside a block's edge.
+- The Miller capacitor's top plate was first taken as the tallest met4 shape of the capacitor cell,
+  which is its bottom-plate contact strip, so LVS found Rc shorted to the output. The plate is the
+  widest met4 shape.
+- The bar that joins the op-amp's output fingers started at the first NMOS drain, right of the first
+  PMOS drain because the two devices have different finger pitches, and left one PMOS finger open.
+- The n-wells of the two op-amp PMOS devices that sit in their own wells were 1.0 um from the
+  current-source well, against 1.27 um (nwell.2a).
+- The first core assembly failed LVS by two NMOS and two PMOS, because the comparator schematic had
+  just gained its Schmitt trigger and the comparator layout had not. The layout was updated and the
+  core matched (101 devices, 12 ports).

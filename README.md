@@ -32,35 +32,73 @@ change one half period up and the other down and cancel over a period. The per-d
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rdc.toml` (the CI job) on the schematic netlists
-of the blocks, with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss
-(1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The core is not drawn
-yet, so the rows that the specification sets on the extracted core are met on the schematic only.
-The Python model is not built, so no figure comes from it.
+The core (rdc_core: the integrator op-amp, Rz, the 20 pF capacitor, the comparator and the dividers
+with their switches) is drawn by layout/rdc_core.py and passes DRC in the kit's KLayout deck and in
+Magic, and LVS against its schematic (`signoff run signoff/rdc_core.toml`, SIGNOFF PASS, 101 devices
+and 12 ports). Its capacitance-only extraction replaces the core's schematic in every channel bench
+(channel, linearity, drift, mismatch, lin10k, startup, idd). The op-amp is also drawn alone, and its
+extraction serves the op-amp's loop-gain bench. The buffer and the bias stay schematic, with junction
+areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its table; the
+column below says which part is extracted.
+
+Every figure in the first table comes from one `signoff run signoff/rdc.toml` in the work tree on
+21 December 2026, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high)
+and ff (1.98 V, 85 C, low). No figure comes from the Python model, which is not built.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| convert_tt: code error of the whole channel at 100 kOhm, one period | at most 1 LSB | 0.44 LSB | tt | schematic |
-| convert: the same at every corner | at most 1 LSB | 0.59 LSB | ff | schematic |
-| linearity: R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm | at most 2 % | 0.74 % | ss | schematic (extracted core not drawn) |
-| drift: R·f at 1 MOhm over supply and temperature | at most 1.5 % | 0.49 % | ff | schematic (extracted core not drawn) |
-| mismatch: 30 samples at tt, each trimmed at its own 1 MOhm | at most 2 % | 0.47 % | tt | schematic |
-| pm_ota: integrator op-amp phase margin at its real load | at least 55 deg | 61.7 deg | ss | schematic |
-| pm_buf: excitation buffer phase margin, both levels | at least 55 deg | 61.6 deg | ss | schematic |
-| startup: first reversal at 100 kOhm after a 10 us supply ramp | at most 50 us | 11.7 us | ss | schematic |
-| idd: supply current, sensor excluded | at most 400 uA | 306 uA | tt | schematic |
-| lin10k (stretch): R·f at 10 kOhm against 1 MOhm | at most 5 % | 9.8 % (missed) | ss | schematic |
+| convert_tt: code error of the whole channel at 100 kOhm, one period | at most 1 LSB | 0.41 LSB | tt | extracted core |
+| convert: the same at every corner | at most 1 LSB | 0.41 LSB | tt | extracted core |
+| linearity: R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm | at most 2 % | 0.60 % | ss | extracted core |
+| drift: R·f at 1 MOhm over supply and temperature | at most 1.5 % | 0.41 % | ff | extracted core |
+| mismatch: 30 samples at tt, each trimmed at its own 1 MOhm | at most 2 % | 0.39 % | tt | extracted core, schematic buffer and bias |
+| pm_ota: op-amp phase margin, sensor at 10 kOhm, 100 kOhm, 100 MOhm | at least 55 deg | 70.7 deg | ss | extracted op-amp |
+| pm_buf: buffer phase margin, both levels, the same sensors | at least 55 deg | 65.0 deg | ss | schematic |
+| startup: first reversal at 100 kOhm after a 10 us supply ramp | at most 50 us | 10.9 us | ff | extracted core |
+| idd: supply current, sensor excluded | at most 400 uA | 306 uA | tt | extracted core |
+| lin10k (stretch): R·f at 10 kOhm against 1 MOhm | at most 5 % | 8.5 % (missed) | ss | extracted core |
 | model: model against extracted transistors at 1 MOhm | at most 0.5 % | not built | | |
 | counter bench, reset test, route, setup and hold slack | | not built | | |
 
-At 100 kOhm and tt the channel oscillates with a period of 3.26 us, 2.0 % above 4R(GC - Cp) = 3.2 us,
-and the counter reads 104 counts against 104.4 expected (channel bench, same run). The summing node
-moves 0.32 V at tt and 0.41 V at ff after each reversal at 100 kOhm (sum_exc_mv
-of the linearity bench), most of it the Cp charge through Rz.
+The drawn core's own configuration holds the linearity row on the extracted core alone
+(`signoff run signoff/rdc_core.toml`, same day): 0.12 % at tt, 0.60 % at ss and 0.24 % at ff. That run
+gives the core's area and wiring capacitance:
 
-In the same run the linearity bench took about 30 s a corner, the mismatch bench about 12 s a sample
-and the whole sign-off under 2 minutes on 8 cores. The planted fault (tests/faults) was caught by the
-pm_ota row.
+| Figure | Value |
+|---|---|
+| rdc_core.area_um2 | 23316 um² (211.3 x 110.3 um) |
+| rdc_core.wiring_fF | 1590 fF |
+
+About 950 fF of the wiring capacitance is Magic's coupling between the top and bottom plates of the
+capacitor array, probably counted twice (signoff/pending lists it); it moves only the trimmed scale.
+
+![rdc_core layout](doc/plots/rdc_core_layout.png)
+
+The plot is drawn by doc/plots/layout_png.py from build/layout/rdc_core.gds. The switches and
+dividers sit at the left, then the comparator and the op-amp, and the 4 x 4 array of capacitor units
+with Rz at the right. sen_sum and vout meet where the op-amp abuts the array, and q, qb and osc stay
+at the left, away from them.
+
+At 100 kOhm and tt the channel oscillates with a period of 2.99 us and the counter reads 96 counts
+against 95.7 expected (channel bench, same run). The summing node moves 0.33 V at tt and 0.40 V at ff
+after each reversal at 100 kOhm (sum_exc_mv of the linearity bench), most of it the Cp charge through
+Rz.
+
+Every bench that takes a period finds the reversals in a first transient and resolves the
+comparator's decision in a second one, and refuses a split reversal instead of measuring across it
+(rdc/period.py). `make mismatch300`, the mismatch bench at 300 fixed-seed samples on the extracted core
+(21 December 2026), had no run fail and no split reversal, and every sample held within 0.51 % at
+100 kOhm (sample 109), against the limit of 2 %. With the same circuits, every bench was also run once at the eight
+crossings of the ranges that the corners leave out (`make crossings`): every bounded figure is met,
+with the lowest phase margins 62.0 degrees (op-amp) and 59.3 degrees (buffer) at slow transistors,
+low passives, -40 C and 1.62 V. The table is in Corner crossings, under doc/.
+
+In the sign-off run the spec rows took 12.5 minutes on 8 cores shared with another run. The planted
+fault core_missing_vout_via (a via left out between the comparator input and the op-amp output) was
+caught by LVS in `signoff run signoff/rdc_core.toml`. The fault ota_miller_width (a Miller capacitor
+a tenth of its size, in the schematic and the layout script) makes pm_ota read 9.2 degrees at tt in a
+patched copy (signoff sim); its patch had to be remade for the changed op-amp, and CI's fault check
+runs it.
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
@@ -97,11 +135,19 @@ recommended below 1 MOhm.
 
 On a machine with the tools below, from the project's root:
 
-    make setup      # Python packages, gm/ID and delay tables, the counter for d_cosim
-    make check      # unit tests, then signoff run on each configuration, then signoff/pending
+    make setup convert R=1meg CORNER=tt   # packages, tables, layout and counter, then one conversion
+    make check                            # unit tests, signoff run on each configuration, signoff/pending
+
+The first command converts one sensor resistance with the whole channel and its counter at one
+period, through `signoff sim`, and prints the code, the period, R·f and the run folder. R takes
+10k to 100meg (SPICE suffixes k, meg, g; a bare M is refused as ambiguous) and CORNER takes tt, ss or
+ff; any other value gets an error and no run. A conversion at 1 MOhm takes a few minutes, because the
+whole transient runs at the step that resolves the comparator's decision.
 
 `make check` is the test command that CI runs (`.ci/run`). One bench can be run at one corner while
-working, for example `signoff sim signoff/rdc.toml channel --corner tt`.
+working, for example `signoff sim signoff/rdc.toml channel --corner tt`. Two longer runs are make
+targets whose results are recorded here: `make crossings` (every bench at the eight crossings) and
+`make mismatch300` (the mismatch bench at 300 samples).
 
 ## Tools
 
@@ -110,7 +156,8 @@ working, for example `signoff sim signoff/rdc.toml channel --corner tt`.
 | signoff | the project's sign-off command; its last line alone decides, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means every failure stands in signoff/pending) |
 | ngspice 45 | every bench, with the SKY130 models under PDK_ROOT |
 | Icarus Verilog (with libvvp) | the counter inside ngspice through d_cosim |
-| Python 3 with numpy and pytest | gm/ID and delay tables, period extraction and its tests |
+| Magic, Netgen, KLayout | the kit's device generators for the layout script; DRC, LVS and extraction through signoff; the layout plot |
+| Python 3 with numpy, pytest and gdstk | gm/ID and delay tables, the layout script, period extraction, conversion and crossing runs, and their tests |
 | Yosys, OpenROAD flow scripts | the counter's flow (not built yet) |
 
 ## Files
@@ -118,12 +165,13 @@ working, for example `signoff sim signoff/rdc.toml channel --corner tt`.
 | Path | Contents |
 |---|---|
 | spice/ | one block a file: rdc_bias, rdc_ota, rdc_buf, rdc_cmp, rdc_sw, and the levels rdc_core and rdc_channel |
+| layout/ | the core's layout script: one file a block (rdc_ota, integrator, rdc_cmp, rdc_sw), rdc_core.py that places and wires them, draw.py with layers, contacts and the Magic device generator call |
 | rtl/ | rdc_counter.sv and the d_cosim wrapper with one input and one output vector |
-| benches/ | ngspice decks, one for each row and a few block benches |
-| rdc/ | tables.py (gm/ID and inverter delay tables from ngspice sweeps), period.py (period extraction) |
-| signoff/ | rdc.toml, the locked rdc.limits.toml and the pending list |
+| benches/ | ngspice decks, one for each row and a few block benches; crossings.toml, the crossing corners |
+| rdc/ | tables.py (gm/ID and inverter delay tables), period.py (reversals, fine-step windows, runt refusal), convert.py (`make convert`), crossings.py (`make crossings`) |
+| signoff/ | rdc.toml and rdc_core.toml, the locked limits files and the pending list |
 | tests/ | unit tests, cases written by tests/make_cases.py, planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, corner crossings, and the layout plot with its script |
 
 ## References
 
