@@ -41,7 +41,7 @@ xout_p out gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 m=6 ad=1.74 a
 xout_n out gate_n vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 m=6 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ about 33 uA at gm/id 18, low vgs keeps the floating pair out of triode at 1.62 V
 
 * miller compensation
-xrc gate_p miller vssa sky130_fd_pr__res_high_po w=1.41 l=24 $ about 5.8k, the zero near 30 MHz holds 55 degrees with passives low and transistors slow and cold
+xrc gate_p miller vssa sky130_fd_pr__res_high_po w=1.41 l=24 $ about 5.8k, the zero near 30 MHz holds 55 degrees with passives low and transistors slow and cold; w=1.41 is a width the kit draws
 xcc miller out sky130_fd_pr__cap_mim_m3_1 w=25 l=22 $ 1.1 pF, gbw near 25 MHz with gm 190 uS
 
 .ends rdc_ota
