@@ -17,25 +17,17 @@ foreach r 1e6 1e4
   let tstop = 4 * tper
   let tmax = tper / 1000
   let tstep = tmax / 10
-  let tskip = tper / 20
-  let tshort = tper / 10
-  let reach = tper / 100
-  * the ramp crosses the comparator's 100 uV decision band in 100u*r*20p/va
-  let tfine = 100e-6 * $r * 20e-12 / 0.4 / 10
-  if tfine < 0.1e-9
-    let tfine = 0.1e-9
-  end
-
-  * pass 1 finds the reversals, pass 2 holds the step to tfine around each
+  * pass 1 finds the reversals, pass 2 holds the step near each to what the comparator's
+  * decision needs (rdc/period.py sets the step and the windows)
   alter @vmark[pwl] = [ 0 0 $&tstop 0 ]
   tran $&tstep $&tstop 0 $&tmax
   wrdata coarse v(osc)
-  set made = `python3 $ROOT/rdc/period.py marks coarse --level $&half --reach $&reach --step $&tfine --stop $&tstop --out marks.raw`
+  set made = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance $r --stop $&tstop --out marks.raw`
   load marks.raw
   alter @vmark[pwl] = marks
   tran $&tstep $&tstop 0 $&tmax
   wrdata fine v(osc)
-  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --after $&tskip --shortest $&tshort --reference coarse --reach $&reach` )
+  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse` )
   let rf[index] = $r / $cycle[2]
   let index = index + 1
 end

@@ -10,6 +10,20 @@ import sys
 from pathlib import Path
 
 
+# the comparator leaves its linear range within about 100 uV, which the integrator ramp
+# va/(R*C) crosses in BAND*R*C/va; near a reversal the step is a tenth of that, at least FLOOR
+BAND = 100e-6
+CAPACITANCE = 20e-12
+AMPLITUDE = 0.4
+FLOOR = 0.1e-9
+
+# shares of the nominal period: edges before SETTLE are the start settling, a level shorter
+# than SHORTEST is a runt, and the fine-step windows reach REACH either side of a reversal
+SETTLE = 1 / 20
+SHORTEST = 1 / 10
+REACH = 1 / 100
+
+
 class WaveformError(ValueError):
     """The file is missing, garbled, or has too few edges for a period."""
 
@@ -61,6 +75,13 @@ def period(times, values, level, edge, skip=0):
     if len(found) < 2:
         raise WaveformError(f"{len(found)} {edge} crossings of {level} after skipping {skip}; a period needs two")
     return (found[-1] - found[0]) / (len(found) - 1)
+
+
+def fine_step(resistance):
+    """Time step that resolves the comparator's decision at this sensor resistance."""
+    if resistance <= 0:
+        raise ValueError("the resistance must be positive")
+    return max(FLOOR, BAND * resistance * CAPACITANCE / AMPLITUDE / 10)
 
 
 def reversals(times, values, level):
@@ -146,42 +167,48 @@ def main(argv=None):
     edges.add_argument("--name", default="period", help="prefix of the printed figures")
 
     window = commands.add_parser("marks", help="breakpoints of a marker source around each reversal")
-    window.add_argument("--reach", type=float, required=True, help="half width of each window, s")
-    window.add_argument("--step", type=float, required=True, help="time step inside a window, s")
+    window.add_argument("--resistance", type=float, required=True, help="sensor, ohm; sets the fine step")
     window.add_argument("--stop", type=float, required=True, help="end of the transient, s")
     window.add_argument("--out", type=Path, required=True, help="raw file that holds the vector marks")
 
     single = commands.add_parser("cycle", help="one period, refusing runts and unresolved reversals")
-    single.add_argument("--after", type=float, required=True, help="edges before this time are settling, s")
-    single.add_argument("--shortest", type=float, required=True, help="shortest level that is not a runt, s")
+    single.add_argument("--after", type=float, help="edges before this time are left out, s (default a "
+                                                    "twentieth of the period)")
     single.add_argument("--reference", type=Path, help="waveform whose reversals placed the fine steps")
-    single.add_argument("--reach", type=float, help="half width of the fine-step windows, s")
     single.add_argument("--first-rise", action="store_true", help="start at the first rise after --after")
+
+    step = commands.add_parser("step", help="print the fine step for a sensor resistance")
+    step.add_argument("--resistance", type=float, required=True, help="sensor, ohm")
 
     for command in (edges, window, single):
         command.add_argument("file", type=Path)
         command.add_argument("--level", type=float, required=True)
         command.add_argument("--column", type=int, default=0, help="which saved vector, from 0")
+    for command in (window, single):
+        command.add_argument("--period", type=float, required=True, help="nominal period, s")
     args = parser.parse_args(argv)
 
+    if args.command == "step":
+        print(f"{fine_step(args.resistance):.6e}")
+        return 0
     try:
         times, values = read_wrdata(args.file, args.column)
         if args.command == "edges":
             for edge in ("rise", "fall"):
                 print(f"{args.name}_{edge} = {period(times, values, args.level, edge, args.skip):.9e}")
         elif args.command == "marks":
-            pairs = marks(reversals(times, values, args.level), args.reach, args.step, args.stop)
+            pairs = marks(reversals(times, values, args.level), REACH * args.period,
+                          fine_step(args.resistance), args.stop)
             write_raw(args.out, "marks", pairs)
             print(f"{len(pairs) // 2} breakpoints")
         else:
+            after = SETTLE * args.period if args.after is None else args.after
             found = reversals(times, values, args.level)
-            refuse_runts(found, args.after, args.shortest)
+            refuse_runts(found, after, SHORTEST * args.period)
             if args.reference is not None:
-                if args.reach is None:
-                    parser.error("--reference needs --reach")
                 reference = reversals(*read_wrdata(args.reference, args.column), args.level)
-                refuse_unresolved(found, reference, args.after, args.reach)
-            start, length = cycle(found, args.after, args.first_rise)
+                refuse_unresolved(found, reference, after, REACH * args.period)
+            start, length = cycle(found, after, args.first_rise)
             print(f"{start:.12e} {length:.12e}")
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -125,41 +125,49 @@ def test_unresolved_reversal_is_refused():
         period.refuse_unresolved(found, [(1.02e-6, "rise"), (1.995e-6, "fall")], 0.0, 10e-9)
 
 
+def test_fine_step_follows_the_ramp():
+    # 100 uV at 1 MOhm: 100u * 1meg * 20p / 0.4 = 5 ns, a tenth of it
+    assert period.fine_step(1e6) == pytest.approx(0.5e-9)
+    assert period.fine_step(1e8) == pytest.approx(50e-9)
+    assert period.fine_step(1e4) == pytest.approx(0.1e-9)
+    done = run("step", "--resistance", 1e7)
+    assert done.returncode == 0 and float(done.stdout) == pytest.approx(5e-9)
+
+
 def test_command_line_cycle():
-    done = run("cycle", WAVE, "--level", 0.9, "--after", 0, "--shortest", PERIOD / 10)
+    done = run("cycle", WAVE, "--level", 0.9, "--after", 0, "--period", PERIOD)
     assert done.returncode == 0
     start, length = map(float, done.stdout.split())
     assert start == pytest.approx(0.5e-6 + PERIOD, rel=1e-4)
     assert length == pytest.approx(PERIOD, rel=1e-4)
-    done = run("cycle", WAVE, "--level", 0.9, "--after", 0, "--shortest", PERIOD / 10,
-               "--reference", WAVE, "--reach", 20e-9)
+    done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", WAVE)
     assert done.returncode == 0
+    assert float(done.stdout.split()[0]) == pytest.approx(0.5e-6 + PERIOD, rel=1e-4)
 
 
 def test_command_line_cycle_fails_on_runt_and_garbage():
-    done = run("cycle", SPLIT, "--level", 0.9, "--after", 0, "--shortest", PERIOD / 10)
-    assert done.returncode != 0 and done.stdout == ""
-    done = run("cycle", CASES / "osc_garbled.txt", "--level", 0.9, "--after", 0, "--shortest", PERIOD / 10)
-    assert done.returncode != 0 and done.stdout == ""
-    done = run("cycle", CASES / "absent.txt", "--level", 0.9, "--after", 0, "--shortest", PERIOD / 10)
-    assert done.returncode != 0 and done.stdout == ""
+    for case in (SPLIT, CASES / "osc_garbled.txt", CASES / "absent.txt"):
+        done = run("cycle", case, "--level", 0.9, "--after", 0, "--period", PERIOD)
+        assert done.returncode != 0 and done.stdout == ""
 
 
 def test_command_line_marks(tmp_path):
     raw = tmp_path / "marks.raw"
-    done = run("marks", WAVE, "--level", 0.9, "--reach", 20e-9, "--step", 1e-9, "--stop", 14e-6, "--out", raw)
+    # a hundredth of 3.2 us reaches 32 ns, and 1 MOhm asks for 0.5 ns steps
+    done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
+               "--out", raw)
     assert done.returncode == 0
     text = raw.read_text().splitlines()
     count = int(text[5].split(":")[1])
     numbers = [float(line.split()[1]) for line in text[9:]]
     assert len(numbers) == count and count % 2 == 0
     assert numbers[0] == 0.0 and numbers[-2] == pytest.approx(14e-6)
-    # nine crossings in 4.3 periods, 41 breakpoints each, and both ends
-    assert count // 2 == 9 * 41 + 2
+    # nine crossings in 4.3 periods, 129 breakpoints each, and both ends
+    assert count // 2 == 9 * 129 + 2
 
 
 def test_command_line_marks_fails_on_garbage(tmp_path):
     raw = tmp_path / "marks.raw"
-    done = run("marks", CASES / "osc_garbled.txt", "--level", 0.9, "--reach", 20e-9, "--step", 1e-9,
+    done = run("marks", CASES / "osc_garbled.txt", "--level", 0.9, "--period", PERIOD, "--resistance", 1e6,
                "--stop", 14e-6, "--out", raw)
     assert done.returncode != 0 and not raw.exists()
