@@ -183,3 +183,14 @@ were met on the way, each found by the DRC or LVS of the block.
 - The first core assembly failed LVS by two NMOS and two PMOS, because the comparator schematic had
   just gained its Schmitt trigger and the comparator layout had not. The layout was updated and the
   core matched (101 devices, 12 ports).
+
+Transient too short at ss
+-------------------------
+
+After the benches moved their start to the upper threshold, the first reversal comes half a period
+later, and the first whole cycle ends near two periods. On the extracted core at ss the period is
+about 24 % longer than its nominal value (R·f of 2.53e10 against 3.125e10 in the linearity bench;
+capacitors high, and the plate coupling that Magic adds),
+so in a transient of 2.5 nominal periods the cycle's second rising edge fell outside the run, and
+rdc/period.py failed the run with one rising edge. The linearity, mismatch, drift and idd benches now
+run three nominal periods.
