@@ -1,0 +1,38 @@
+rdc model: integrator output noise with the sensor, and leakage into the summing node
+
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/benches/model/references.inc"
+
+.param rsen=1e15 cpar=2p quiet=1
+
+xcore vdda 0 vcm vhi vlo sen_sum vexr_core q_core qb_core osc ib_ota ib_cmp rdc_core
+xbias vdda 0 ib_ota ib_buf ib_cmp rdc_bias
+xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cvexr_core vexr_core 0 20f
+cq_core q_core 0 30f
+cqb_core qb_core 0 30f
+cosc osc 0 20f
+
+* sensor from a noiseless drive at vcm, so no current flows at the operating point
+vdrive drive 0 {vcm} ac 1
+rsensor drive sen_sum {rsen} noisy={1 - quiet}
+csensor drive sen_sum {cpar}
+
+* holds the integrator's operating point and opens above a few hertz, so that .noise sees the
+* loop as it runs between reversals
+lhold xcore.vout sen_sum 1g
+
+.control
+set num_threads=1
+op
+let leak = i(lhold)
+echo "leakage = $&leak"
+let offset = v(sen_sum) - v(vcm)
+echo "opamp_offset_dc = $&offset"
+destroy all
+
+* each resistance with the sensor noisy, then quiet
+@SPECTRA@
+.endc
+.end

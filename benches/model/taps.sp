@@ -1,0 +1,33 @@
+rdc model: divider taps and excitation levels of rdc_sw at both states
+
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/benches/model/references.inc"
+
+vq q 0 {vdd}
+vqb qb 0 0
+xsw vdda 0 vcm vhi vlo q qb vexr vth rdc_sw
+.csparam supply={vdd}
+
+.control
+set num_threads=1
+op
+let tap_lo = v(vth)
+let exr_hi = v(vexr)
+let ref_hi = v(vhi)
+let ref_lo = v(vlo)
+let ref_cm = v(vcm)
+echo "tap_lo = $&tap_lo"
+echo "exr_hi = $&exr_hi"
+echo "ref_hi = $&ref_hi"
+echo "ref_lo = $&ref_lo"
+echo "ref_cm = $&ref_cm"
+alter vq dc=0
+alter vqb dc=$&supply
+op
+let tap_hi = v(vth)
+let exr_lo = v(vexr)
+echo "tap_hi = $&tap_hi"
+echo "exr_lo = $&exr_lo"
+.endc
+.end
