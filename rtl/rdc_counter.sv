@@ -102,9 +102,10 @@ module rdc_counter #(
                     count   <= {{(WIDTH - 1){1'b0}}, 1'b1};
                 end
             end else if (rise && last_period) begin
+                // a gate that ends on the last count reads all ones, the overflow code
                 code    <= count;
                 valid   <= 1'b1;
-                ovf     <= 1'b0;
+                ovf     <= (count == FULL);
                 periods <= 5'd0;
                 count   <= {{(WIDTH - 1){1'b0}}, 1'b1};
             end else if (count == FULL) begin

@@ -1,0 +1,149 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parents[1]
+BENCHES = ROOT / "benches"
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(BENCHES))
+
+import counter_reset  # noqa: E402
+import counter_tb  # noqa: E402
+
+HEADER = "corner,resistance_ohm,period_ns,high_ns,rf_ohm_hz"
+CAPS = {"tt": 20e-12, "ss": 22.7e-12, "ff": 18e-12}
+
+
+def table_rows():
+    rows = []
+    for corner, cap in CAPS.items():
+        for step in range(21):
+            ohms = 10 ** (4 + step / 4)
+            period_ns = 4 * ohms * (0.5 * cap - 2e-12) * 1e9
+            rows.append(f"{corner},{ohms:.6g},{period_ns:.6g},{period_ns / 2:.6g},{ohms / period_ns:.6g}")
+    return rows
+
+
+def write_table(path, rows, header=HEADER):
+    path.write_text("# model sweep\n" + header + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def run_bench(tmp_path, table):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
+    return subprocess.run([sys.executable, str(BENCHES / "counter_tb.py"), str(table)],
+                          capture_output=True, text=True, cwd=ROOT, env=env)
+
+
+def test_table_skips_comments_and_extra_columns(tmp_path):
+    table = counter_tb.read_table(write_table(tmp_path / "sweep.csv", table_rows()))
+    assert sorted(table) == ["ff", "ss", "tt"]
+    ohms, period_ps, high_ps = table["tt"][0]
+    assert ohms == 10e3
+    assert period_ps == pytest.approx(320e3)
+    assert high_ps == pytest.approx(160e3)
+    assert table["ss"][-1][0] == pytest.approx(1e9)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda rows: rows[:1] + [rows[1].replace("tt,", "typ,")] + rows[2:],
+    lambda rows: rows[:3] + [rows[3].rsplit(",", 3)[0]] + rows[4:],
+    lambda rows: rows[:5] + [rows[5].replace(rows[5].split(",")[2], "fast")] + rows[6:],
+    lambda rows: rows[:7] + [rows[7].replace(rows[7].split(",")[2], "nan")] + rows[8:],
+    lambda rows: [row for row in rows if not row.startswith("ss,1e+09")],
+    lambda rows: rows + rows[-1:],
+], ids=["corner", "short_row", "text", "nan", "no_ss_1gohm", "duplicate"])
+def test_damaged_table_is_refused(tmp_path, damage):
+    path = write_table(tmp_path / "sweep.csv", damage(table_rows()))
+    with pytest.raises(counter_tb.BenchError):
+        counter_tb.read_table(path)
+
+
+def test_table_without_a_column_is_refused(tmp_path):
+    path = write_table(tmp_path / "sweep.csv", table_rows(), header=HEADER.replace("high_ns", "duty"))
+    with pytest.raises(counter_tb.BenchError):
+        counter_tb.read_table(path)
+
+
+def test_runner_fails_on_garbled_table(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text(HEADER + "\ntt,10k,320,160,0\n")
+    done = run_bench(tmp_path, path)
+    assert done.returncode != 0
+    assert "failures" not in done.stdout
+
+
+def test_runner_fails_on_missing_table(tmp_path):
+    done = run_bench(tmp_path, tmp_path / "absent.csv")
+    assert done.returncode != 0
+    assert "failures" not in done.stdout
+
+
+def test_runner_refuses_to_run_without_signoff_dir(tmp_path):
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    for runner in ("counter_tb.py", "counter_reset.py"):
+        done = subprocess.run([sys.executable, str(BENCHES / runner)], capture_output=True, text=True,
+                              cwd=ROOT, env=env)
+        assert done.returncode != 0
+        assert "SIGNOFF_DIR" in done.stderr
+        assert "=" not in done.stdout
+
+
+SUMMARY = """case reset_high valids 4 failures 1
+FAIL reset_high at 13.890625 us: valid with code 75 ovf 0 and no complete gate behind it
+counter_tb events = 10
+counter_tb gates = 4
+counter_tb overflows = 0
+counter_tb valids = 5
+counter_tb checks = 20
+counter_tb failures = 1
+counter_tb end
+"""
+
+
+def test_summary_is_read():
+    failures, cases, figures = counter_tb.parse(SUMMARY)
+    assert len(failures) == 1 and len(cases) == 1
+    assert figures["failures"] == 1 and figures["checks"] == 20
+
+
+@pytest.mark.parametrize("log", [
+    SUMMARY.replace("counter_tb end\n", ""),
+    SUMMARY.replace("counter_tb failures = 1\n", ""),
+    SUMMARY.replace("counter_tb failures = 1", "counter_tb failures = 0"),
+    SUMMARY.replace("counter_tb checks = 20", "counter_tb checks = 0"),
+    SUMMARY + "VCD info: dumpfile opened\n",
+    "ERROR stimulus line 3 unreadable\n" + SUMMARY,
+    SUMMARY.replace("counter_tb gates = 4", "counter_tb gates = four"),
+])
+def test_bad_summary_is_refused(log):
+    with pytest.raises(counter_tb.BenchError):
+        counter_tb.parse(log)
+
+
+RESET = """counter_reset samples = 1829
+counter_reset valids = 14
+counter_reset unknown code 1 valid 0 ovf 0
+counter_reset unknown_outputs = 1
+counter_reset end
+"""
+
+
+def test_reset_summary_is_read():
+    figures, ports = counter_reset.parse(RESET)
+    assert figures["unknown_outputs"] == 1 and ports["code"] == 1
+
+
+@pytest.mark.parametrize("log", [
+    RESET.replace("counter_reset end\n", ""),
+    RESET.replace("counter_reset unknown_outputs = 1", "counter_reset unknown_outputs = 0"),
+    RESET.replace("counter_reset samples = 1829", "counter_reset samples = 0"),
+    RESET.replace("counter_reset unknown code 1 valid 0 ovf 0\n", ""),
+    "x" + RESET,
+])
+def test_bad_reset_summary_is_refused(log):
+    with pytest.raises(counter_tb.BenchError):
+        counter_reset.parse(log)
