@@ -1,14 +1,14 @@
-rdc supply current over one period at 1 MOhm, sensor current excluded
+rdc supply current over one period, sensor current excluded
 
 .include "$ROOT/benches/channel_fixture.inc"
 
 .param rsen=1meg cpar=2p
-.csparam half={vdd / 2}
+.csparam half={vdd / 2} rsen={rsen}
 
 .control
 set num_threads=1
 save v(osc) i(vdda) i(vcmsrc) i(vhisrc) i(vlosrc) v(sen_exc) v(sen_sum)
-let tper = 4 * 1e6 * 8e-12
+let tper = 4 * rsen * 8e-12
 let tstop = 3 * tper
 let tmax = tper / 1000
 let tstep = tmax / 10
@@ -17,7 +17,7 @@ let tstep = tmax / 10
 alter @vmark[pwl] = [ 0 0 $&tstop 0 ]
 tran $&tstep $&tstop 0 $&tmax
 wrdata coarse v(osc)
-set made = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance 1e6 --stop $&tstop --out marks.raw`
+set made = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance $&rsen --stop $&tstop --out marks.raw`
 load marks.raw
 alter @vmark[pwl] = marks
 tran $&tstep $&tstop 0 $&tmax
@@ -26,7 +26,7 @@ set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&
 let t1 = $cycle[1]
 let t2 = t1 + $cycle[2]
 meas tran i_supply avg i(vdda) from=$&t1 to=$&t2
-let sensor = abs(v(sen_exc) - v(sen_sum)) / 1e6
+let sensor = abs(v(sen_exc) - v(sen_sum)) / rsen
 meas tran i_sensor avg sensor from=$&t1 to=$&t2
 meas tran i_vhi avg i(vhisrc) from=$&t1 to=$&t2
 meas tran i_vlo avg i(vlosrc) from=$&t1 to=$&t2

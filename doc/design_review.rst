@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the specification alone. C
 worked through it from the kit's model files and arithmetic, with no simulation. A second reading of
 the plan and the specification added case R2-1. A review of the landed netlists, benches and
 waveforms, with the benches run again at 10 kOhm, 100 kOhm and 100 MOhm and at the crossings of the
-ranges, added cases DR-13 to DR-16 (DR-15, on the datasheet, is open with the datasheet).
+ranges, added cases DR-13 to DR-16.
 Each finding below names the case that fails, the fix, and the test or run that covers it. Status is
 that of the schematic as it stands, from the runs named in the README.
 
@@ -29,7 +29,8 @@ that of the schematic as it stands, from the runs named in the README.
        follows a complete gate only.
      - channel bench (rows convert_tt, convert) judges the first valid code; counter bench cases
      - Built in rtl/rdc_counter.sv and met in the channel bench at tt, ss and ff. The counter bench
-       cases are not built (pending).
+       (counter_tb) releases reset with osc high and low, changes nsel mid-gate and resumes after an
+       overflow, and reports no failure; a patched copy whose synchroniser resets to 0 fails it.
    * - DR-2
      - serious
      - Buffer at ff, 85 C, 1.98 V, input 1.3 V: both input pairs conduct, gm doubles and the phase
@@ -55,7 +56,10 @@ that of the schematic as it stands, from the runs named in the README.
      - The model takes both drive amplitudes and both comparator trip points from block runs at the
        corner.
      - model on every corner
-     - The model is not built (pending). buf_step and cmp_delay already print e and delta.
+     - Built. The model takes each drive amplitude from the buffer with the sensor load, each
+       half's summing-node level from the loop-opened integrator, and both trip points from the
+       extracted core's comparator on its own ramp. It agrees with the extracted channel within
+       0.05 % (ss), 0.09 % (tt) and 0.15 % (ff) at 1 MOhm.
    * - DR-5
      - serious
      - All four resistances in one transient: 100 MOhm needs 10 ms while the 100 kOhm copy reverses
@@ -92,7 +96,9 @@ that of the schematic as it stands, from the runs named in the README.
      - 24 bits kept; the datasheet states the full scale for each nsel and asks for nsel = 2 below
        1 MOhm.
      - model sweep at ss; counter bench overflow case
-     - The overflow rule is built in the counter; datasheet, model and counter bench are pending.
+     - Built. The model sweep gives 0.83 GOhm full scale at nsel = 2 on the cap-high die (ss) and
+       0.95 GOhm on a typical one; the counter bench overflows at 1 GOhm, ss, and checks the code
+       after the resume; the datasheet states the full scale for each nsel.
    * - DR-10
      - minor
      - Tap settling within 5 ns needs at most 34 fF on a 25 kOhm node.
@@ -105,13 +111,16 @@ that of the schematic as it stands, from the runs named in the README.
        C - Cp and C.
      - Principle corrected; Ceff taken from a run.
      - model
-     - Pending with the model.
+     - Built. The model bench takes Ceff from the jumps of the loop-opened integrator, with the
+       summing node's own step counted apart: 22.1 pF at tt against C = 21.2 pF, so the lead is
+       Rz·Ceff with Ceff close to C.
    * - DR-12
      - minor
      - 10 kOhm stretch: a 6 ns residual is 7.5 %, above 5 %.
      - Residual budget 3 ns; if 5 % is still missed the row is printed unmet with its best figure.
      - lin10k (stretch)
-     - Unmet at ss (9.8 %), met at tt and ff; printed and listed.
+     - Unmet at ss (8.5 %), met at tt and ff; printed and listed. The model follows it (9.7 % at
+       ss).
    * - R2-1
      - serious
      - The core is drawn with a metal spacing error, or with an LVS mismatch that hardly changes its
@@ -144,6 +153,15 @@ that of the schematic as it stands, from the runs named in the README.
        no run.
      - tests/test_convert.py; the README's first command
      - Built.
+   * - DR-15
+     - minor
+     - Supply current at ff with a 100 kOhm sensor is about 490 uA against 306 uA typical; the row
+       is typical only, and nothing stated the maximum.
+     - The datasheet gives the typical and the largest supply current over the corners and the
+       crossings.
+     - idd bench at every corner and crossing, at 100 kOhm and 1 MOhm (``make supply``)
+     - Built. 306 uA typical, 489 uA at ff (1.98 V, 85 C), 174 uA at ss; 412 uA at most at the
+       crossings. The datasheet states them.
    * - DR-16
      - serious
      - In 2 of 300 fixed-seed mismatch samples a reversal split into a runt, and the mismatch bench

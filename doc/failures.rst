@@ -194,3 +194,42 @@ capacitors high, and the plate coupling that Magic adds),
 so in a transient of 2.5 nominal periods the cycle's second rising edge fell outside the run, and
 rdc/period.py failed the run with one rising edge. The linearity, mismatch, drift and idd benches now
 run three nominal periods.
+
+Model above the transistors by 0.22 %
+-------------------------------------
+
+The first model of the period took one summing-node level for both halves, the capacitor's own
+value for the ramp of vout, and the comparator's trip points and delay from the schematic comparator
+alone with a fixed threshold. It gave R·f 0.22 % above the extracted channel at 1 MOhm, tt. The
+loop-opened integrator run showed two terms that it left out. The summing node sits 0.37 mV higher
+while the excitation is high than while it is low (30 mV at 10 kOhm), because the op-amp needs an
+input error to deliver the sensor current, and this step lowers both drive amplitudes and both jumps
+at the reversals. The node also follows vout by the op-amp's gain of about 1300, so vout ramps 0.08 %
+slower than the capacitor voltage. The model now takes each half's summing-node level and the
+op-amp's gain from that run, and the comparator from the extracted core on the integrator's own ramp
+with the core's own threshold, where it trips 0.1 to 0.3 mV further out and decides 14 to 20 ns after
+the trip point at the 1 MOhm ramp, against 9 ns for the schematic comparator alone.
+
+Comparator ramps from an initial condition
+------------------------------------------
+
+The first ramps on the extracted core put the model 0.63 % above the transistors, from two faults of
+the bench. A ramp started 5 mV from the threshold from an initial condition made vout jump by 20 mV
+as the op-amp settled, and at 1 GOhm it crossed the threshold within 6 ns. A step of a
+four-hundredth of the run then put the q edge between samples 0.75 mV of ramp apart. Every ramp now
+starts at vcm, the slowest is that of 10 MOhm, and a marker source holds the step to 20 uV of ramp
+within 8 % of the expected crossing. The model then agreed within 0.15 % at every corner.
+
+Model curve between its resistances
+-----------------------------------
+
+Parameters taken at 10 kOhm, 100 kOhm and 1 MOhm were first interpolated in the logarithm of R. The
+summing-node step and the buffer's level under load follow the sensor current, so between 10 kOhm
+and 100 kOhm the curve dipped by 2 % at tt. Those tables are now interpolated in 1/R.
+
+Counter at the full-scale boundary
+----------------------------------
+
+The counter bench found that a gate whose last edge came exactly when the count reached 2^24 - 1 read
+all ones with ovf low, because the end of the gate took priority over the overflow. Such a code can't
+be told from an overflow, so the gate now sets ovf when it ends on the last count.

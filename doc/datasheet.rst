@@ -1,0 +1,457 @@
+rdc: resistance-to-digital read-out channel
+============================================
+
+rdc converts the resistance of a heated tin-oxide gas sensor into a count of a 32 MHz clock. The
+sensor is driven alternately at vcm + va and vcm - va, and its current is integrated on a 20 pF MIM
+capacitor. A comparator with a threshold at vcm -+ G·va reverses the excitation and the threshold
+at each crossing, so the channel oscillates with the period
+
+    T = 4·R·(G·C - Cp)
+
+where G = 0.5 is set by resistor ratios, C is the integrating capacitor and Cp the sensor's shunt
+capacitance. T does not depend on va or on the supply. A reciprocal counter counts the clock over
+1, 4 or 16 periods into a 24-bit code. One trim at 1 MOhm, 27 C and 1.8 V sets the scale of each
+die, and the channel then converts 100 kOhm to 100 MOhm within 2 % at every corner.
+
+The channel is built in SKY130 for a supply of 1.62 to 1.98 V and -40 to 85 C. The integrator
+op-amp, its capacitor, the comparator and the dividers with their switches form the drawn core
+(rdc_core, 211.3 x 110.3 um). The excitation buffer and the bias are schematic blocks and the
+counter is synthesisable SystemVerilog.
+
+Block diagram
+-------------
+
+::
+
+          vhi vlo vcm
+           |   |   |
+        +--v---v---v--+  vexr  +---------+ sen_exc           sen_sum
+        |   rdc_sw    |------->| rdc_buf |------o--[R || Cp]--o----+----[Rz]--||C--+
+        |  dividers   |        +---------+                         |                |
+        |  switches   |                                            +--(-)           |
+        +--^-------+--+                                     vcm -------(+) rdc_ota -+-- vout
+           |       | vth                                                            |
+         q, qb     |     +---------+                                                |
+           |       +---->| rdc_cmp |<-----------------------------------------------+
+           +-------------|         |--> osc --> rdc_counter --> code, valid, ovf
+                         +---------+
+        rdc_bias: beta multiplier with start-up, 5 uA each to rdc_ota, rdc_buf and rdc_cmp
+
+Rz, a poly resistor in series with the capacitor, makes the integrator output lead the capacitor
+voltage, so the comparator fires early by about the loop delay and the delay cancels to first
+order. The op-amp's offset and any leakage into the summing node lengthen one half period and
+shorten the other, and cancel over a period.
+
+Pins
+----
+
+.. list-table:: rdc_channel
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - vdda, vssa
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply and ground
+   * - vcm
+     - input
+     - 0.9 V
+     - summing-node bias and divider centre
+   * - vhi, vlo
+     - input
+     - vcm + va, vcm - va (1.3 V, 0.5 V)
+     - excitation references, 4 uA each into the dividers
+   * - sen_exc
+     - output
+     - 0.5 V or 1.3 V
+     - sensor drive
+   * - sen_sum
+     - input
+     - 0.9 V
+     - sensor return, the integrator's summing node
+   * - osc
+     - output
+     - CMOS
+     - oscillator output, high while the excitation is high
+
+.. list-table:: rdc_counter
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 32 MHz count clock
+   * - rst_n
+     - input
+     - reset, asserted asynchronously and released through a two-flip-flop synchroniser
+   * - nsel[1:0]
+     - input
+     - gate of 1, 4 or 16 periods (0, 1, 2; 3 acts as 2), a static pin registered twice
+   * - osc
+     - input
+     - oscillator, synchronised by two flip-flops
+   * - code[23:0]
+     - output
+     - clock cycles counted over the gate
+   * - valid
+     - output
+     - one-cycle pulse when code is loaded, 2 to 3 clock cycles after the gate's last osc edge
+   * - ovf
+     - output
+     - set with valid when the count reached 2^24 - 1
+
+Operation
+---------
+
+Conversion
+~~~~~~~~~~
+
+The counter starts a gate at a rising edge of osc and loads code at the rising edge that ends the
+gate's last period. The next gate starts on the same edge, so no clock cycle is lost between codes.
+A code is the gate length in clock cycles to within one count: code = N·T·f with N the number of
+periods of the gate and f = 32 MHz. After reset, after a change of nsel and after an overflow, the
+counter waits for the next real rising edge, and valid follows a complete gate only.
+
+Trim
+~~~~
+
+The scale is trimmed once on each die with a known 1 MOhm resistor at 27 C and 1.8 V. With code_t
+the code read at the trim point and N_t its gate,
+
+    R = 1 MOhm · (code / N) / (code_t / N_t)
+
+The trim absorbs C, G, the sensor's shunt capacitance Cp and the drive amplitude. Cp must be the
+sensor's in use, since R·f moves 11.7 % for each pF at tt (model bench, cp_sensitivity_pct_per_pf).
+Every accuracy figure below applies after this trim.
+
+Gate length and full scale
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One count is 1/(N·T·f) of the reading, so a longer gate gives a finer code and a slower update. At
+100 kOhm and nsel = 0 a code is about 110 counts and one count is 0.9 %, so nsel = 2 is advised below
+1 MOhm. The code overflows when N·T·f reaches 2^24 - 1. The full scale is highest on a die with low
+capacitors and lowest on one with high capacitors.
+
+.. list-table:: Full scale and conversion time (model sweep, doc/results/model_sweep.csv)
+   :header-rows: 1
+
+   * - nsel
+     - Periods
+     - Full scale, typical die (tt)
+     - Full scale, capacitors high (ss)
+     - Gate at 100 MOhm, tt
+     - Mean code at 100 kOhm, tt
+   * - 0
+     - 1
+     - 15.2 GOhm
+     - 13.3 GOhm
+     - 3.5 ms
+     - 110.6
+   * - 1
+     - 4
+     - 3.79 GOhm
+     - 3.31 GOhm
+     - 13.8 ms
+     - 442
+   * - 2, 3
+     - 16
+     - 0.947 GOhm
+     - 0.828 GOhm
+     - 55.4 ms
+     - 1770
+
+Open and shorted sensor
+~~~~~~~~~~~~~~~~~~~~~~~
+
+An open sensor carries no current, so the integrator holds and the oscillator stops. With a 1 TOhm
+sensor at tt the channel gave no osc edge in 198 us (``make sensor-faults``). A gate in progress then runs to the
+count of 2^24 - 1 and reads all ones with ovf and valid, and the counter waits for the next rising
+edge, so no further code follows and ovf stays high. After a reset with the oscillator stopped, no
+valid comes at all. A host should treat a missing valid for longer than 2^24 clock cycles (0.52 s) as
+an open sensor.
+
+A shorted sensor (100 Ohm) keeps the loop oscillating, but the buffer then overdrives the summing
+node (0.53 to 1.26 V) and the periods are irregular. Over 18 us at tt the channel gave 132 periods,
+0.14 us on average or about 4 counts at nsel = 0 (``make sensor-faults``). Any code well below that of 10 kOhm (11 counts at
+nsel = 0, 180 at nsel = 2 at tt) marks a short.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V,
+85 C, low). The crossings are the eight combinations of the ranges that the corners leave out
+(slow transistors with low passives at -40 C, fast transistors at 1.62 V and 85 C, and the skewed
+sf and fs corners, Corner crossings). Each figure names its source: the Python model, the
+transistor-level schematic, or the extracted core (the drawn core's capacitance-only extraction,
+with the buffer and the bias schematic). Minimum and maximum are over the corners, and over the
+crossings where a crossing column is given.
+
+.. list-table:: Accuracy after trim
+   :header-rows: 1
+   :widths: 34 9 9 9 11 28
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Crossings, max
+     - Source
+   * - R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm (limit 2 %)
+     -
+     - 0.12 %
+     - 0.60 %
+     - 0.75 %
+     - extracted core, linearity bench; crossings from Corner crossings
+   * - R·f at 10 kOhm against 1 MOhm (stretch, 5 % not met)
+     -
+     - 0.96 %
+     - 8.52 %
+     -
+     - extracted core, lin10k bench
+   * - R·f from 100 kOhm to 1 GOhm against 1 MOhm
+     - -0.69 %
+     -
+     - 0.15 %
+     -
+     - model sweep
+   * - R·f at 1 MOhm over 1.62 to 1.98 V and -40 to 85 C (limit 1.5 %)
+     -
+     - 0.29 %
+     - 0.41 %
+     -
+     - extracted core, drift bench
+   * - R·f at 100 kOhm, 30 mismatch samples, each trimmed (limit 2 %)
+     -
+     -
+     - 0.39 %
+     -
+     - extracted core, mismatch bench
+   * - The same, 300 samples
+     -
+     -
+     - 0.51 %
+     -
+     - extracted core, make mismatch300
+   * - Code against the period at 100 kOhm, one period (limit 1 LSB)
+     -
+     - 0.41 LSB
+     - 0.41 LSB
+     - 0.46 LSB
+     - extracted core with the counter, channel bench
+   * - Model against transistors, R·f at 1 MOhm (limit 0.5 %)
+     - 0.05 %
+     - 0.09 %
+     - 0.15 %
+     -
+     - model bench
+
+.. list-table:: Loop, start-up and supply
+   :header-rows: 1
+   :widths: 34 9 9 9 11 28
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Crossings, min or max
+     - Source
+   * - Op-amp phase margin, sensor 10 kOhm to 100 MOhm (limit 55 deg)
+     - 70.7 deg
+     -
+     -
+     - 62.0 deg
+     - extracted op-amp, pm_ota bench
+   * - Buffer phase margin, both levels, the same sensors (limit 55 deg)
+     - 65.0 deg
+     -
+     -
+     - 59.3 deg
+     - schematic, pm_buf bench
+   * - First reversal at 100 kOhm after a 10 us supply ramp (limit 50 us)
+     -
+     -
+     - 10.9 us
+     - 11.3 us
+     - extracted core, startup bench
+   * - Supply current, sensor excluded, 1 MOhm (limit 400 uA at tt)
+     - 174 uA
+     - 306 uA
+     - 489 uA
+     - 412 uA
+     - extracted core, idd bench (make supply)
+   * - Supply current, sensor excluded, 100 kOhm
+     - 174 uA
+     - 306 uA
+     - 488 uA
+     - 411 uA
+     - extracted core, idd bench (make supply)
+   * - Reference current, vhi and vlo together
+     -
+     - 7.7 uA
+     -
+     -
+     - extracted core, idd bench (iref_ua)
+   * - Core area
+     -
+     - 23316 um²
+     -
+     -
+     - layout, rdc_core.toml
+
+The largest supply current is drawn at ff (1.98 V, 85 C, low resistors), where the constant-gm bias
+raises every branch current. It exceeds the typical figure by 60 %, so the supply must be sized
+for 489 uA.
+
+Noise
+~~~~~
+
+The figures below are estimates. ngspice has no periodic noise analysis, so the model integrates the
+.noise spectrum of the integrator output at the operating point, with the weights of the rules in
+the model (rdc/model.py), up to the comparator's bandwidth. They are rms jitter of one period at
+tt.
+
+.. list-table:: Period jitter, estimates (model sweep, tt)
+   :header-rows: 1
+
+   * - R
+     - Period
+     - Sensor thermal noise
+     - Op-amp and core
+     - Relative
+   * - 100 kOhm
+     - 3.46 us
+     - 0.13 ns
+     - 1.1 ns
+     - 3.2e-4
+   * - 1 MOhm
+     - 34.6 us
+     - 1.3 ns
+     - 11 ns
+     - 3.3e-4
+   * - 10 MOhm
+     - 346 us
+     - 13 ns
+     - 115 ns
+     - 3.3e-4
+   * - 100 MOhm
+     - 3.46 ms
+     - 132 ns
+     - 1.2 us
+     - 3.4e-4
+
+The op-amp and core term is mostly noise at vout sampled at the two crossings that bound a gate, so
+it does not grow with the gate, and the sensor term grows with the square root of the gate. At
+nsel = 2 the two together fall to about 2e-5 of the reading.
+
+Error terms
+~~~~~~~~~~~
+
+The model bench turns each extra term of the period to its ideal value in turn and prints the change
+of T at 1 MOhm (model bench, share_*_pct). The trim absorbs these at 27 C and 1.8 V, and only their
+change with R, supply and temperature remains.
+
+.. list-table:: Share of each term at 1 MOhm, %
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss
+     - ff
+   * - Cp charge step (-4·R·Cp)
+     - -23.2
+     - -20.3
+     - -26.7
+   * - Drive amplitudes (buffer levels)
+     - 0.31
+     - 0.13
+     - 0.86
+   * - Op-amp (finite gain, summing-node step with output current)
+     - 0.19
+     - 0.23
+     - 0.19
+   * - Comparator delay
+     - 0.18
+     - 0.17
+     - 0.16
+   * - Comparator trip points
+     - 0.11
+     - 0.11
+     - 0.19
+   * - Buffer step delay
+     - 0.05
+     - 0.08
+     - 0.03
+   * - Summing-node excursion
+     - 0.02
+     - 0.02
+     - 0.02
+   * - Rz lead (-4·Rz·Ceff)
+     - -0.34
+     - -0.36
+     - -0.31
+   * - Divider ratio
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Leakage into the summing node
+     - 0.00
+     - 0.00
+     - 0.00
+
+No junction touches the summing node and the kit's models give the op-amp's input gates no leakage,
+so the leakage term is zero at every corner, 85 C included.
+
+Counter
+~~~~~~~
+
+.. list-table:: rdc_counter through the kit's stock OpenROAD flow (sky130hd)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - Worst setup slack, slow and fast libraries, 5 % derate
+     - 4.39 ns
+     - counter_flow bench
+   * - Worst hold slack, the same
+     - 0.090 ns
+     - counter_flow bench
+   * - Violations after detailed routing
+     - 0
+     - counter_flow bench
+   * - Instances, core area
+     - 369 (fillers not counted), 6944 um²
+     - counter_flow bench
+
+Curves
+------
+
+.. figure:: plots/rf_error.png
+
+   R·f against its 1 MOhm value from 10 kOhm to 1 GOhm at each corner: the model, and the extracted
+   core's points from the linearity and lin10k benches.
+
+.. figure:: plots/drift.png
+
+   R·f at 1 MOhm over supply and temperature against its 27 C, 1.8 V value, extracted core, drift
+   bench.
+
+.. figure:: plots/rdc_core_layout.png
+
+   The drawn core: switches and dividers, comparator, op-amp, and the 4 x 4 capacitor array with Rz.
+
+Sources
+-------
+
+Every figure comes from one of these runs, all on 21 December 2026 in the work tree, with the
+netlists named in each table: ``signoff run signoff/rdc.toml`` and ``signoff run
+signoff/rdc_core.toml`` (recorded in doc/results/signoff_figures.csv), ``make model-sweep``
+(doc/results/model_sweep.csv, model_figures.csv and model_runs.txt), ``make supply``
+(doc/results/supply_100k.csv, supply_1meg.csv and supply_runs.txt), ``make sensor-faults``
+(doc/results/sensor_faults.csv), ``make crossings`` (Corner crossings) and ``make mismatch300``.
+The plots are drawn by doc/plots/datasheet_plots.py and doc/plots/layout_png.py.

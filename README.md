@@ -42,8 +42,10 @@ areas and estimated wire loads. signoff labels such a mixed netlist "schematic" 
 column below says which part is extracted.
 
 Every figure in the first table comes from one `signoff run signoff/rdc.toml` in the work tree on
-21 December 2026, at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high)
-and ff (1.98 V, 85 C, low). No figure comes from the Python model, which is not built.
+21 December 2026 (SIGNOFF PASS), at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
+capacitors high) and ff (1.98 V, 85 C, low). Its printed figures are recorded in
+doc/results/signoff_figures.csv (`make records`). The datasheet, doc/datasheet.rst, gives the
+channel's characteristics over the corners and the crossings.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -57,8 +59,12 @@ and ff (1.98 V, 85 C, low). No figure comes from the Python model, which is not 
 | startup: first reversal at 100 kOhm after a 10 us supply ramp | at most 50 us | 10.9 us | ff | extracted core |
 | idd: supply current, sensor excluded | at most 400 uA | 306 uA | tt | extracted core |
 | lin10k (stretch): R·f at 10 kOhm against 1 MOhm | at most 5 % | 8.5 % (missed) | ss | extracted core |
-| model: model against extracted transistors at 1 MOhm | at most 0.5 % | not built | | |
-| counter bench, reset test, route, setup and hold slack | | not built | | |
+| model: Python model against extracted transistors, R·f at 1 MOhm | at most 0.5 % | 0.15 % | ff | model; extracted core |
+| counter_bench: failures of the counter's self-checking bench | 0 | 0 (4414 checks) | | RTL, Icarus |
+| counter_reset: outputs with an unknown bit after reset | 0 | 0 | | RTL, Icarus |
+| counter_route: violations after detailed routing | 0 | 0 | | sky130hd, stock flow |
+| counter_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.39 ns | slow | sky130hd, stock flow |
+| counter_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.090 ns | fast | sky130hd, stock flow |
 
 The drawn core's own configuration holds the linearity row on the extracted core alone
 (`signoff run signoff/rdc_core.toml`, same day): 0.12 % at tt, 0.60 % at ss and 0.24 % at ff. That run
@@ -79,10 +85,29 @@ dividers sit at the left, then the comparator and the op-amp, and the 4 x 4 arra
 with Rz at the right. sen_sum and vout meet where the op-amp abuts the array, and q, qb and osc stay
 at the left, away from them.
 
-At 100 kOhm and tt the channel oscillates with a period of 2.99 us and the counter reads 96 counts
-against 95.7 expected (channel bench, same run). The summing node moves 0.33 V at tt and 0.40 V at ff
+At 100 kOhm and tt the channel oscillates with a period of 3.45 us and the counter reads 110 counts
+against 110.4 expected (channel bench, same run). The summing node moves 0.33 V at tt and 0.40 V at ff
 after each reversal at 100 kOhm (sum_exc_mv of the linearity bench), most of it the Cp charge through
 Rz.
+
+The Python model (rdc/model.py) is the period equation with each extra term taken from block runs at
+the same corner: the capacitor, the op-amp's summing-node level in each half and its gain, the Rz
+lead with its Ceff and the summing-node excursion from the extracted integrator with the loop opened
+at the excitation, both divider taps, the buffer's levels and step delay with the sensor load, the
+extracted comparator's trip points and delay against the slope of its own ramp, the leakage into the
+summing node at the corner's temperature, and .noise of the integrator with the sensor. The model
+bench (rdc/characterise.py, the decks in benches/model/) runs them, then the channel at 1 MOhm on the
+extracted core, and prints the model's R·f error and each term's share. The model agrees within
+0.09 % at tt, 0.05 % at ss and 0.15 % at ff. `make model-sweep` runs the model bench at each corner
+and the model from 10 kOhm to 1 GOhm (doc/results/model_sweep.csv). The noise terms are estimates,
+since ngspice has no periodic noise analysis.
+
+The counter's bench (benches/counter_tb.sv) runs in Icarus on the oscillator periods of the model
+sweep at every corner, 10 kOhm to 1 GOhm, and checks every code against the count of its gate, with
+reset released while osc is high and low, nsel changed mid-gate, every nsel, and the overflow at
+1 GOhm on the cap-high die with the resume after it. The reset test (benches/counter_reset.sv) holds
+every other input unknown during reset. flow/counter_flow.py takes the counter through the stock
+OpenROAD flow at sky130hd with both library corners and times the result at each with a 5 % derate.
 
 Every bench that takes a period finds the reversals in a first transient and resolves the
 comparator's decision in a second one, and refuses a split reversal instead of measuring across it
@@ -93,14 +118,20 @@ crossings of the ranges that the corners leave out (`make crossings`): every bou
 with the lowest phase margins 62.0 degrees (op-amp) and 59.3 degrees (buffer) at slow transistors,
 low passives, -40 C and 1.62 V. The table is in Corner crossings, under doc/.
 
-In the sign-off run the spec rows took 12.5 minutes on 8 cores shared with another run. The planted
-fault core_missing_vout_via (a via left out between the comparator input and the op-amp output) was
-caught by LVS in `signoff run signoff/rdc_core.toml`. The fault ota_miller_width (a Miller capacitor
-a tenth of its size, in the schematic and the layout script) makes pm_ota read 9.2 degrees at tt in a
-patched copy (signoff sim); its patch had to be remade for the changed op-amp, and CI's fault check
-runs it.
+In the sign-off run the spec rows took 9.3 minutes and the fault checks 4.7 minutes on 8 cores
+shared with two other simulations. Four faults are planted, each a patch that signoff applies to a
+copy:
 
-Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+| Fault | Slip | Caught by |
+|---|---|---|
+| core_missing_vout_via | a via left out between the comparator input and the op-amp output | LVS, signoff/rdc_core.toml |
+| ota_miller_width | the Miller capacitor a tenth of its width, in the schematic and the layout script | pm_ota (5.4 to 14.2 degrees) |
+| rz_length | Rz drawn 14.4 um long for 4.44 um, in the schematic and the layout script | linearity (4.9 to 5.3 %); at tt the model bench on the patched copy reads Rz as 3.62 kOhm and its share as -0.91 % (against 1.31 kOhm and -0.34 %) |
+| counter_sync_reset_low | the osc synchroniser resets to 0, so osc high at release makes a false edge | counter_bench (2 failures) |
+
+Every row of the specification is built, and both configurations end SIGNOFF PASS. The stretch row
+lin10k (8.5 % at ss against 5 %) gates nothing and is printed unmet. It and the open findings of the
+design are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -128,7 +159,7 @@ rdc_counter (rtl/rdc_counter.sv):
 | ovf | output | set with valid when the count reached 2^24 - 1 (open sensor) |
 
 After reset, a change of nsel or an overflow, the counter waits for the first real rising edge of osc,
-and valid follows a complete gate only. At 100 kOhm one period is about 102 counts, so nsel = 2 is
+and valid follows a complete gate only. At 100 kOhm one period is about 110 counts at tt, so nsel = 2 is
 recommended below 1 MOhm.
 
 ## Use
@@ -145,9 +176,21 @@ ff; any other value gets an error and no run. A conversion at 1 MOhm takes a few
 whole transient runs at the step that resolves the comparator's decision.
 
 `make check` is the test command that CI runs (`.ci/run`). One bench can be run at one corner while
-working, for example `signoff sim signoff/rdc.toml channel --corner tt`. Two longer runs are make
-targets whose results are recorded here: `make crossings` (every bench at the eight crossings) and
-`make mismatch300` (the mismatch bench at 300 samples).
+working, for example `signoff sim signoff/rdc.toml channel --corner tt`. Longer runs are make targets
+whose results are recorded:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make crossings` | every bench at the eight crossings | Corner crossings, under doc/ |
+| `make mismatch300` | the mismatch bench at 300 samples | this file |
+| `make model-sweep` | the model bench at tt, ss and ff, and the model from 10 kOhm to 1 GOhm | doc/results/model_sweep.csv, model_figures.csv, model_runs.txt |
+| `make supply` | the idd bench at 100 kOhm and 1 MOhm at every corner and crossing | doc/results/supply_100k.csv, supply_1meg.csv, supply_runs.txt |
+| `make sensor-faults` | the channel with a shorted and an open sensor at tt | doc/results/sensor_faults.csv |
+| `make records` | the printed figures of the last `make signoff` | doc/results/signoff_figures.csv |
+| `make plots` | the datasheet's plots from the records | doc/plots/*.png |
+
+Each file in doc/results/ is generated by its target and says so in its first line; a run that fails
+leaves its last lines in the matching runs file.
 
 ## Tools
 
@@ -157,8 +200,8 @@ targets whose results are recorded here: `make crossings` (every bench at the ei
 | ngspice 45 | every bench, with the SKY130 models under PDK_ROOT |
 | Icarus Verilog (with libvvp) | the counter inside ngspice through d_cosim |
 | Magic, Netgen, KLayout | the kit's device generators for the layout script; DRC, LVS and extraction through signoff; the layout plot |
-| Python 3 with numpy, pytest and gdstk | gm/ID and delay tables, the layout script, period extraction, conversion and crossing runs, and their tests |
-| Yosys, OpenROAD flow scripts | the counter's flow (not built yet) |
+| Python 3 with numpy, pytest, gdstk and matplotlib | gm/ID and delay tables, the layout script, period extraction, the model and its bench, conversion and crossing runs, records, plots, and their tests |
+| Yosys, OpenROAD, OpenROAD flow scripts (FLOW_HOME) | the counter through the stock flow at sky130hd, and its timing |
 
 ## Files
 
@@ -167,11 +210,12 @@ targets whose results are recorded here: `make crossings` (every bench at the ei
 | spice/ | one block a file: rdc_bias, rdc_ota, rdc_buf, rdc_cmp, rdc_sw, and the levels rdc_core and rdc_channel |
 | layout/ | the core's layout script: one file a block (rdc_ota, integrator, rdc_cmp, rdc_sw), rdc_core.py that places and wires them, draw.py with layers, contacts and the Magic device generator call |
 | rtl/ | rdc_counter.sv and the d_cosim wrapper with one input and one output vector |
-| benches/ | ngspice decks, one for each row and a few block benches; crossings.toml, the crossing corners |
-| rdc/ | tables.py (gm/ID and inverter delay tables), period.py (reversals, fine-step windows, runt refusal), convert.py (`make convert`), crossings.py (`make crossings`) |
+| benches/ | ngspice decks, one for each row and a few block benches; model/, the model bench's block decks; the counter's bench and reset test with their runners; crossings.toml and datasheet.toml, configurations for the make targets |
+| flow/ | the counter's flow configuration, SDC and flow script |
+| rdc/ | tables.py (gm/ID and inverter delay tables), period.py (reversals, fine-step windows, runt refusal), model.py (the model and its sweep), characterise.py (the model bench), records.py, convert.py (`make convert`), crossings.py (`make crossings`) |
 | signoff/ | rdc.toml and rdc_core.toml, the locked limits files and the pending list |
 | tests/ | unit tests, cases written by tests/make_cases.py, planted faults |
-| doc/ | design review, design failures, corner crossings, and the layout plot with its script |
+| doc/ | datasheet, design review, design failures, corner crossings; results/, the recorded runs; plots/, the plots with their scripts |
 
 ## References
 
