@@ -2,11 +2,13 @@
 
 Each half period runs from one q edge to the next. The falling half starts when q rises, after vout
 has crossed the upper trip point; the excitation then drives the summing node with the high level.
-With I1 and I2 the sensor currents of the falling and rising halves and s = I/C their ramps,
+The summing node sits at sum_hi in the falling half and at sum_lo in the rising one, and follows
+vout by the op-amp's gain A0. With the drive amplitudes A1 = level_hi - sum_hi and
+A2 = sum_lo - level_lo, the sensor currents I = A/R and the ramps s = I/(C*(1 + 1/A0)),
 
     t_fall = (trip_hi + s2*d_hi - jump_fall - trip_lo) / s1 + d_lo
     t_rise = (trip_hi - (trip_lo - s1*d_lo) - jump_rise) / s2 + d_hi
-    C*jump = Cp*(A1 + A2) + Rz*Ceff*(I1 + I2) - (I1 + I2)*tx - excursion/R
+    jump = (Cp*(A1 + A2) + Rz*Ceff*(I1 + I2) - (I1 + I2)*tx - excursion/R) / C - (sum_hi - sum_lo)
 
 where d is the comparator's delay at the ramp it sees, tx the charge-equivalent delay of the
 excitation after q, and excursion the integral of the summing node's departure from its settled
@@ -18,9 +20,10 @@ loop held at its operating point, and a period of length T collects
 
     sigma_T^2 = integral of S(f) * w(f) df / s^2
 
-up to the comparator's bandwidth, taken as 1/(2*pi) over its longest delay. For noise current into the summing node w = 16*sin(pi*f*T/2)^4,
-because the excitation reverses each half period; for noise at vout itself, sampled at two crossings,
-w averages 2. No periodic noise analysis stands behind them.
+up to the comparator's bandwidth, taken as 1/(2*pi) over its longest delay. For noise current into
+the summing node w = 16*sin(pi*f*T/2)^4, because the excitation reverses each half period; for noise
+at vout itself, sampled at the two crossings that bound a period, w averages 2. No periodic noise
+analysis stands behind them.
 """
 
 import argparse
