@@ -112,8 +112,8 @@ that of the schematic as it stands, from the runs named in the README.
      - Principle corrected; Ceff taken from a run.
      - model
      - Built. The model bench takes Ceff from the jumps of the loop-opened integrator, with the
-       summing node's own step counted apart: 22.1 pF at tt against C = 21.2 pF, so the lead is
-       Rz·Ceff with Ceff close to C.
+       summing node's own step counted apart: 22.1 pF at tt against C = 21.2 pF, so the
+       cancelling term is Rz·Ceff with Ceff close to C.
    * - DR-12
      - minor
      - 10 kOhm stretch: a 6 ns residual is 7.5 %, above 5 %.

@@ -233,3 +233,23 @@ Counter at the full-scale boundary
 The counter bench found that a gate whose last edge came exactly when the count reached 2^24 - 1 read
 all ones with ovf low, because the end of the gate took priority over the overflow. Such a code can't
 be told from an overflow, so the gate now sets ovf when it ends on the last count.
+
+Jitter estimate of the op-amp
+-----------------------------
+
+The first jitter estimate weighted the whole .noise spectrum at vout as a free integrator sampled a
+period apart. The op-amp's 1/f noise reaches vout through the sensor as a slow current, which the
+reversing excitation cancels over a period, so that weight counted it in full. Its bandwidth was also
+taken from the comparator's delay at the ramp, which is zero at the slowest ramp by definition, so
+the noise was integrated to 160 MHz. The op-amp term read 0.11 % of the period at 10 MOhm and above.
+Noise current into the summing node is now weighted with the reversal (16·sin(pi·f·T/2)^4), and the
+bandwidth is taken from the comparator's longest delay. The term now reads about 3.3e-4 at every
+resistance, and the sensor's own term agrees with 4kT/R worked by hand within 1 %.
+
+Counter flow mapped for 31 ps
+-----------------------------
+
+The stock flow passed the SDC's clock period, in ns, to ABC as picoseconds, so synthesis mapped the
+counter for a 31 ps clock. ABC_CLOCK_PERIOD_IN_PS is now set to 31250 in flow/config.mk. The timing
+script also sets the kit's via resistances before extraction, because the flow's database holds
+via3 and via4 values 10 and 65 times below them.

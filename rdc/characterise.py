@@ -12,7 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from rdc import model
+from rdc import model, records
+from rdc.period import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -60,14 +61,10 @@ def simulate(deck, expected=()):
     for line in text.splitlines():
         if re.search(r"\berror\b|failed|fatal|singular|timestep too small", line, re.IGNORECASE):
             raise BenchError(f"{deck.name}: {line.strip()}; see {log}")
-    figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{deck.name}: {match.group(1)} = {match.group(2)} is not a number") from None
+    try:
+        figures = {name: float(value) for name, value in records.figures(log)}
+    except records.RecordError as error:
+        raise BenchError(str(error)) from None
     for name in expected:
         if name not in figures or not math.isfinite(figures[name]):
             raise BenchError(f"{deck.name}: no figure {name}; see {log}")
@@ -76,22 +73,10 @@ def simulate(deck, expected=()):
 
 def read_columns(path, count):
     """Time and the saved vectors from a wrdata file."""
-    if not path.is_file():
-        raise BenchError(f"{path}: not written")
-    columns = [[] for _ in range(count + 1)]
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * count:
-            raise BenchError(f"{path}: a row of {len(words)} numbers, expected {2 * count}")
-        numbers = [float(word) for word in words]
-        columns[0].append(numbers[0])
-        for index in range(count):
-            columns[index + 1].append(numbers[2 * index + 1])
-    if len(columns[0]) < 10:
+    time, first = read_wrdata(path, 0)
+    if len(time) < 10:
         raise BenchError(f"{path}: too few samples")
-    return columns
+    return [time, first] + [read_wrdata(path, column)[1] for column in range(1, count)]
 
 
 def integral(times, values, start, stop):

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from rdc import records
+
 CORNERS = ("tt", "ss", "ff")
 LOWEST, HIGHEST = 10e3, 100e6
 SUFFIXES = {"": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -34,12 +36,7 @@ def corner(text):
 
 def figures(log):
     """The bench's printed figures from its run log."""
-    found = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)\s*", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return {name: float(value) for name, value in records.figures(Path(log))}
 
 
 def main(argv=None):
@@ -64,7 +61,11 @@ def main(argv=None):
         print(done.stdout + done.stderr, file=sys.stderr)
         print(f"error: signoff sim left no run log under {folder}", file=sys.stderr)
         return 1
-    values = figures(logs[0])
+    try:
+        values = figures(logs[0])
+    except records.RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     missing = [name for name in ("code", "period_us", "rf_ohm_hz", "code_err_lsb") if name not in values]
     if missing:
         print(f"error: the run printed no {', '.join(missing)}; see {logs[0]}", file=sys.stderr)
