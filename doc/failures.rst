@@ -243,8 +243,8 @@ reversing excitation cancels over a period, so that weight counted it in full. I
 taken from the comparator's delay at the ramp, which is zero at the slowest ramp by definition, so
 the noise was integrated to 160 MHz. The op-amp term read 0.11 % of the period at 10 MOhm and above.
 Noise current into the summing node is now weighted with the reversal (16·sin(pi·f·T/2)^4), and the
-bandwidth is taken from the comparator's longest delay. The term now reads about 3.3e-4 at every
-resistance, and the sensor's own term agrees with 4kT/R worked by hand within 1 %.
+bandwidth is taken from the comparator's longest delay. The term now reads 3.0e-4 to 3.4e-4 over the
+range, and the sensor's own term agrees with 4kT/R worked by hand within 1.5 %.
 
 Counter flow mapped for 31 ps
 -----------------------------
