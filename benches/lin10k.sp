@@ -32,6 +32,8 @@ foreach r 1e6 1e4
   let index = index + 1
 end
 let dev = 100 * (rf[1] / rf[0] - 1)
+let rf_1meg = rf[0]
+echo "rf_1meg = $&rf_1meg"
 let dev_abs = abs(dev)
 echo "dev_10k_signed_pct = $&dev"
 echo "dev_10k_pct = $&dev_abs"

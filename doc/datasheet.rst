@@ -168,12 +168,14 @@ capacitors and lowest on one with high capacitors.
 Open and shorted sensor
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-An open sensor carries no current, so the integrator holds and the oscillator stops. With a 1 TOhm
-sensor at tt the channel gave no osc edge in 198 us (``make sensor-faults``). A gate in progress then runs to the
-count of 2^24 - 1 and reads all ones with ovf and valid, and the counter waits for the next rising
-edge, so no further code follows and ovf stays high. After a reset with the oscillator stopped, no
-valid comes at all. A host should treat a missing valid for longer than 2^24 clock cycles (0.52 s) as
-an open sensor.
+An open sensor stretches the period beyond the counter's range. By the period equation a 1 TOhm
+leak gives T = 4·R·(G·C - Cp) = 32 s, a half period of 16 s, against the counter's full scale of
+2^24 - 1 clock cycles (0.52 s). A gate in progress then runs to the count of 2^24 - 1 and reads all
+ones with ovf and valid, and the counter waits for the next rising edge of osc (counter bench,
+overflow case at 1 GOhm on the cap-high die, with the resume after it). A transistor run of 198 us
+at 1 TOhm (``make sensor-faults``) gave no osc edge, which is what the equation predicts for so short
+a window; no run covers a whole half period of an open sensor. A host should treat ovf, or a missing
+valid for longer than 2^24 clock cycles (0.52 s), as an open sensor.
 
 A shorted sensor (100 Ohm) keeps the loop oscillating, but the buffer then overdrives the summing
 node (0.53 to 1.26 V) and the periods are irregular. Over 18 us at tt the channel gave 132 periods,
