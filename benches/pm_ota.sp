@@ -19,7 +19,7 @@ rexc exc_s sen_exc 100
 * sensor with its shunt capacitance
 rsensor sen_exc sen_sum {rsen}
 csensor sen_exc sen_sum 2p
-cwire_sum sen_sum 0 30f
+cwire_sum sen_sum 0 755f $ sen_sum_other_ff of the extracted core (couplings bench), 739 fF of it under the metal5 shield
 
 * integrating capacitor and rz
 xcint sen_sum cbot sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16

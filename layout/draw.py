@@ -26,12 +26,14 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "boundary": (235, 4),
 }
 
-LABEL_TYPE = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABEL_TYPE = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # cut size and the pad that encloses it on each side, (lower, upper)
 CUTS = {
@@ -39,9 +41,11 @@ CUTS = {
     "via1": (0.15, ("met1", 0.32), ("met2", 0.32)),
     "via2": (0.20, ("met2", 0.37), ("met3", 0.37)),
     "via3": (0.20, ("met3", 0.40), ("met4", 0.40)),
+    "via4": (0.80, ("met4", 1.18), ("met5", 1.6)),
 }
-STACK = ["li", "met1", "met2", "met3", "met4"]
-CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
+CUT_SPACING = {"mcon": 0.19, "via1": 0.19, "via2": 0.2, "via3": 0.2, "via4": 0.8}
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
 
 GRID = 0.005
 
@@ -75,7 +79,7 @@ def via(cell, x, y, lower, upper, columns=1, rows=1):
     for layer in STACK[start:stop]:
         cut = CUT_ABOVE[layer]
         size, (below, pad_below), (above, pad_above) = CUTS[cut]
-        pitch = size + 0.2 if cut in ("via2", "via3") else size + 0.19
+        pitch = size + CUT_SPACING[cut]
         width = (columns - 1) * pitch
         height = (rows - 1) * pitch
         for pad_layer, pad in ((below, pad_below), (above, pad_above)):

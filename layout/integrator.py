@@ -16,6 +16,12 @@ ARRAY_X = 17.43
 ARRAY_Y = 15.4
 BUS = 1.0
 
+# substrate ring and metal5 shield
+RING = 0.41
+RING_CLEAR = 0.28
+SHIELD_VIA_X = 0.96
+OUTER_MARGIN = 0.8
+
 # the op-amp's inn and out leave its right edge at these heights, so the two blocks abutted join on met2
 SEN_SUM_Y = 8.475
 VOUT_Y = 14.3
@@ -34,9 +40,13 @@ def draw_body(cells):
     lower_bus = ARRAY_Y + contact_strip[1] - 0.3 - BUS
     upper_bus = top_row + contact_strip[3] + 0.3
 
+    # the shield's via stacks stand right of the sheet, their met4 pads clear of the last contact strip
+    shield_via_x = round(width + SHIELD_VIA_X, 2)
+    outer = shield_via_x + OUTER_MARGIN
+
     # rail and substrate taps
-    ports["vssa"] = ("met1", paint.rect(body, "met1", 0, 0, width, RAIL))
-    tap_row(body, "p", 0.4, width - 0.4, RAIL / 2)
+    ports["vssa"] = ("met1", paint.rect(body, "met1", 0, 0, outer, RAIL))
+    tap_row(body, "p", 0.4, outer - 0.4, RAIL / 2)
 
     # capacitor array
     for i in range(COLUMNS):
@@ -88,7 +98,43 @@ def draw_body(cells):
     contact(body, x, (ring[1] + ring[3]) / 2, "li", "met1")
     paint.rect(body, "met1", x - 0.15, 0, x + 0.15, ring[3])
 
+    # tap ring round the array
+    # the left side shares its implant with the guard ring of rz and passes under the sheet's edge
+    guard = moved(paint.shapes(rz, "tap"), rz_x, rz_y)
+    ring_left = round(max(box[2] for box in guard) + RING_CLEAR, 2)
+    ring_right = round(shield_via_x - RING / 2, 2)
+    ring_top = round(upper_bus + BUS / 2 + RING / 2, 2)
+    ring_low = round(RAIL / 2 - RING / 2, 2)
+    implant_left = max(box[2] for box in moved(paint.shapes(rz, "psdm"), rz_x, rz_y)) - 0.05
+    tap_strip(body, ring_left, ring_low, ring_left + RING, ring_top, implant_left)
+    tap_strip(body, ring_right, ring_low, ring_right + RING, ring_top)
+    tap_strip(body, ring_left, ring_top - RING, ring_right + RING, ring_top)
+
+    # grounded metal5 over the block, tied down through the ring's right side
+    paint.rect(body, "met5", 0, 0, outer, upper_bus + BUS)
+    for j in range(ROWS):
+        y = ARRAY_Y + j * PITCH_Y
+        contact(body, shield_via_x, y, "met1", "met5")
+        paint.rect(body, "met3", shield_via_x - 0.25, y - 0.25, shield_via_x + 0.25, y + 0.25)
+
     return body, ports
+
+
+def tap_strip(cell, x0, y0, x1, y1, implant_left=None):
+    """A p-tap strip with li and met1, its contacts kept off the ends where it meets another strip."""
+    paint.rect(cell, "tap", x0, y0, x1, y1)
+    paint.rect(cell, "psdm", x0 - 0.125 if implant_left is None else implant_left, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    paint.rect(cell, "li", x0, y0, x1, y1)
+    paint.rect(cell, "met1", x0, y0, x1, y1)
+    along = x1 - x0 > y1 - y0
+    start, stop = (x0, x1) if along else (y0, y1)
+    count = int((stop - start - 1.2) / 0.5) + 1
+    first = (start + stop) / 2 - (count - 1) * 0.25
+    for i in range(count):
+        c = round(first + i * 0.5, 2)
+        x, y = (c, (y0 + y1) / 2) if along else ((x0 + x1) / 2, c)
+        for layer in ("licon", "mcon"):
+            paint.rect(cell, layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
 
 def draw(folder):

@@ -563,10 +563,10 @@ def draw(folder):
     # input ports
     layout.track("inp", LEVELS[0], WIDTH - PORT_DEPTH / 2)
     layout.port("inp", WIDTH - PORT_DEPTH, LEVELS[0] - PORT / 2, WIDTH, LEVELS[0] + PORT / 2)
+    # inn leaves through the bottom edge, below its own gate, so the threshold stays clear of vdda
     x, y = pair["inn"]
-    rail = round((VDDA_RAIL + HEIGHT) / 2, 3)
-    layout.wire((x, y), (x, rail), (PORT_DEPTH / 2, rail))
-    layout.port("inn", 0, rail - PORT / 2, PORT_DEPTH, rail + PORT / 2)
+    layout.line(x, y, PORT_DEPTH / 2)
+    layout.port("inn", x - PORT / 2, 0, x + PORT / 2, PORT_DEPTH)
 
     # channel tracks
     for (net, level), xs in layout.tracks.items():

@@ -25,8 +25,17 @@ RAIL_VIA = {"sw": 7.0, "cmp": 2.0, "ota": 5.0}
 
 # q and qb jogs in the left gap, measured from the switches' right edge
 QB_X = 0.6
-VTH_X = 1.0
-Q_X = 1.4
+Q_X = 1.3
+# q's met3 jog reaches this far above and below the qb stub
+Q_JOG = (0.5, 0.6)
+
+# vth drops on met4 at the gap's right side, then runs on met3 under the comparator between
+# vcm below and a vssa line over the comparator's rail
+VTH_X = 1.83
+VTH_Y = 2.3
+SHIELD = (2.85, 3.35)
+SHIELD_START = 0.6
+SHIELD_TIES = (1.2, 15.0, 30.0)
 
 
 def middle(box):
@@ -95,7 +104,20 @@ def draw(folder):
     # vth from the switches to cmp.inn
     gap = edges["sw"][1]
     vth, inn = middle(pin("sw", "vth")), middle(pin("cmp", "inn"))
-    paint.wire(body, "met2", [(vth[0], vth[1]), (gap + VTH_X, vth[1]), (gap + VTH_X, inn[1]), (inn[0], inn[1])], WIRE)
+    x = round(gap + VTH_X, 2)
+    paint.wire(body, "met2", [(vth[0], vth[1]), (x, vth[1])], WIRE)
+    contact(body, x, vth[1], "met2", "met4")
+    paint.rect(body, "met3", x - WIDE / 2, vth[1] - WIDE / 2, x + WIDE / 2, vth[1] + WIDE / 2)
+    paint.wire(body, "met4", [(x, vth[1]), (x, VTH_Y)], WIRE)
+    contact(body, x, VTH_Y, "met3", "met4")
+    paint.wire(body, "met3", [(x, VTH_Y), (inn[0], VTH_Y)], WIRE)
+    contact(body, inn[0], VTH_Y, "met2", "met3")
+    paint.wire(body, "met2", [(inn[0], VTH_Y), (inn[0], inn[1])], WIRE)
+
+    # vssa line above vth, tied down to the comparator's rail
+    paint.rect(body, "met3", x + SHIELD_START, SHIELD[0], inn[0] + SHIELD_START, SHIELD[1])
+    for offset in SHIELD_TIES:
+        contact(body, x + offset, round(sum(SHIELD) / 2, 2), "met1", "met3")
 
     # qb to the comparator and down to the bottom edge
     x = gap + QB_X
@@ -108,9 +130,11 @@ def draw(folder):
     x = gap + Q_X
     sw_q, cmp_q = middle(pin("sw", "q")), middle(pin("cmp", "q"))
     paint.wire(body, "met2", [(sw_q[0], sw_q[1]), (x, sw_q[1]), (x, cmp_q[1]), (cmp_q[0], cmp_q[1])], WIRE)
-    low = ROW_Y - 0.6
-    contact(body, x, cmp_q[1], "met2", "met3")
-    paint.wire(body, "met3", [(x, cmp_q[1]), (x, low)], WIDE)
+    # the jog spans only the qb stub, away from vth's drop beside it
+    high, low = cmp_qb[1] + Q_JOG[0], cmp_qb[1] - Q_JOG[1]
+    paint.wire(body, "met2", [(x, cmp_q[1]), (x, high)], WIRE)
+    contact(body, x, high, "met2", "met3")
+    paint.wire(body, "met3", [(x, high), (x, low)], WIDE)
     contact(body, x, low, "met2", "met3")
     paint.rect(body, "met2", x - PORT / 2, 0, x + PORT / 2, low)
     ports["q"] = ("met2", (round(x - PORT / 2, 3), 0, round(x + PORT / 2, 3), PORT))

@@ -10,11 +10,10 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 DEVICES = {
     "unit": (NFET, {"w": 3.5, "l": 1, "nf": 1, "guard": 0, "botc": 0}),
-    "pair": (NFET_LVT, {"w": 6, "l": 1, "nf": 4, "guard": 0}),
-    "pair_dummy": (NFET_LVT, {"w": 6, "l": 1, "nf": 1, "guard": 0, "topc": 0}),
-    "load": (PFET_LVT, {"w": 5, "l": 0.75, "nf": 4, "guard": 0, "topc": 0}),
-    "load_dummy": (PFET_LVT, {"w": 5, "l": 0.75, "nf": 1, "guard": 0, "topc": 0}),
-    "source": (PFET_LVT, {"w": 8, "l": 2, "nf": 8, "guard": 0, "topc": 0}),
+    # matched groups carry a dummy finger at each end of their diffusion
+    "pair": (NFET_LVT, {"w": 6, "l": 1, "nf": 6, "guard": 0}),
+    "load": (PFET_LVT, {"w": 5, "l": 0.75, "nf": 6, "guard": 0, "topc": 0}),
+    "source": (PFET_LVT, {"w": 8, "l": 2, "nf": 10, "guard": 0, "topc": 0}),
     "stack_p1": (PFET_LVT, {"w": 6, "l": 0.75, "nf": 1, "guard": 0, "topc": 0}),
     "own_well": (PFET_LVT, {"w": 4, "l": 0.5, "nf": 1, "guard": 1}),
     "out_p": (PFET_LVT, {"w": 6, "l": 0.75, "nf": 6, "guard": 0, "topc": 0}),
@@ -48,7 +47,8 @@ CC_X, CC_Y = 13.73, 19.5
 PAIR_X = 35.415
 OUTPUT_X = 37.0
 LOAD_X = 37.2
-SOURCE_X = 12.6
+SOURCE_X = 13.85
+DUMMY_TIE = 0.3
 
 
 def middle(box):
@@ -161,31 +161,31 @@ def draw_body(cells):
     paint.wire(body, "met2", [(x, 0.5), (x, diode.low + 0.16)], WIRE)
     port_box(body, ports, "ib", (x - PORT / 2, 0, x + PORT / 2, 1.0))
 
-    # input pair and dummies
+    # input pair, dummy fingers at both ends
     pair = Device(body, cell("pair"), PAIR_X, 2.2)
-    dummies = [Device(body, cell("pair_dummy"), PAIR_X + side * 3.815, 2.2) for side in (-1, 1)]
-    implant(body, "nsdm", [dummies[0], pair, dummies[1]])
+    implant(body, "nsdm", [pair])
 
-    # the dummies' columns carry vssa up to a strap under the output nmos
+    # each dummy's gate joins its outer diffusion, which joins the drain beside it, so the dummy is off and shorted
+    bridge(body, pair.columns[0], pair.top[0])
+    bridge(body, pair.columns[-1], pair.top[-1])
+
+    # a vssa strap under the output nmos, fed up the right edge
     strap_low, strap_high = 8.8, 9.6
-    for dummy in dummies:
-        for column in dummy.columns:
-            extend(body, column, strap_high)
-        paint.rect(body, "met1", dummy.columns[0][0], 0, dummy.columns[1][2], dummy.columns[0][1] + 0.3)
-    paint.rect(body, "met1", dummies[0].columns[0][0], strap_low, WIDTH - 0.3, strap_high)
-    tap_row(body, "p", dummies[0].x[1] + 0.6, WIDTH - 0.6, (strap_low + strap_high) / 2)
+    paint.rect(body, "met1", pair.columns[0][0], strap_low, WIDTH - 0.3, strap_high)
+    paint.rect(body, "met1", WIDTH - 0.3 - DUMMY_TIE, 0, WIDTH - 0.3, strap_high)
+    tap_row(body, "p", pair.x[1] + 0.6, WIDTH - 0.6, (strap_low + strap_high) / 2)
 
     # inp on the outer fingers, inn on the inner ones
-    inp_low = pair.bottom[0][1] - 0.39
-    for pad in (pair.bottom[0], pair.bottom[3]):
+    inp_low = pair.bottom[1][1] - 0.39
+    for pad in (pair.bottom[1], pair.bottom[4]):
         paint.rect(body, "met1", pad[0], inp_low, pad[2], pad[3])
-    paint.rect(body, "met1", pair.bottom[0][0], inp_low, pair.bottom[3][2], inp_low + 0.25)
-    x = pair.x[2]
+    paint.rect(body, "met1", pair.bottom[1][0], inp_low, pair.bottom[4][2], inp_low + 0.25)
+    x = pair.x[3]
     contact(body, x, inp_low + 0.08, "met1", "met2")
     paint.wire(body, "met2", [(x, 0.5), (x, inp_low + 0.08)], WIRE)
     port_box(body, ports, "inp", (x - PORT / 2, 0, x + PORT / 2, 1.0))
-    strip(body, pair.top[1:3])
-    x, y = middle(pair.top[2])
+    strip(body, pair.top[2:4])
+    x, y = middle(pair.top[3])
     contact(body, x, y, "met1", "met2")
     paint.wire(body, "met2", [(x, y), (WIDTH - PORT, y)], WIRE)
     port_box(body, ports, "inn", (WIDTH - PORT, y - PORT / 2, WIDTH, y + PORT / 2))
@@ -193,13 +193,13 @@ def draw_body(cells):
     # tail and pair drains
     for name in ("tail1", "tail2", "tail3", "tail4"):
         contact(body, unit[name].x[0], TAIL_Y, "met1", "met2")
-    for k in (1, 3):
+    for k in (2, 4):
         contact(body, pair.x[k], TAIL_Y, "met1", "met2")
-    paint.wire(body, "met2", [(unit["tail1"].x[0], TAIL_Y), (pair.x[3], TAIL_Y)], WIRE)
-    for k in (0, 4):
+    paint.wire(body, "met2", [(unit["tail1"].x[0], TAIL_Y), (pair.x[4], TAIL_Y)], WIRE)
+    for k in (0, 1, 5, 6):
         contact(body, pair.x[k], GATE_P_Y, "met1", "met2")
-    contact(body, pair.x[2], MIRROR_Y, "met1", "met2")
-    paint.wire(body, "met2", [(pair.x[2], MIRROR_Y), (MIRROR_X, MIRROR_Y)], WIRE)
+    contact(body, pair.x[3], MIRROR_Y, "met1", "met2")
+    paint.wire(body, "met2", [(pair.x[3], MIRROR_Y), (MIRROR_X, MIRROR_Y)], WIRE)
 
     # compensation resistor
     rc = cell("rc")
@@ -207,7 +207,7 @@ def draw_body(cells):
     rc_low, rc_high = sorted(moved(paint.shapes(rc, "met1"), RC_X, RC_Y), key=lambda box: box[1])
     y = rc_low[3] - 0.3
     contact(body, RC_X, y, "met1", "met2")
-    paint.wire(body, "met2", [(RC_X, y), (RC_X, GATE_P_Y), (pair.x[4], GATE_P_Y)], WIRE)
+    paint.wire(body, "met2", [(RC_X, y), (RC_X, GATE_P_Y), (pair.x[6], GATE_P_Y)], WIRE)
 
     # output nmos over the strap
     out_n = Device(body, cell("out_n"), OUTPUT_X, 9.85)
@@ -238,29 +238,29 @@ def draw_body(cells):
     paint.wire(body, "met2", [(first, OUT_Y), (WIDTH - PORT, OUT_Y)], WIRE)
     port_box(body, ports, "out", (WIDTH - PORT, OUT_Y - PORT / 2, WIDTH, OUT_Y + PORT / 2))
 
-    # load and dummies
+    # load, dummy fingers at both ends
     load = Device(body, cell("load"), LOAD_X, 26.3)
-    load_dummies = [Device(body, cell("load_dummy"), LOAD_X + side * 3.19, 26.3) for side in (-1, 1)]
-    implant(body, "psdm", [load_dummies[0], load, load_dummies[1]])
-    for column in load.columns[1::2]:
+    implant(body, "psdm", [load])
+    for column in load.columns[2:5:2]:
         extend(body, column, HEIGHT - 0.5)
-    for dummy in load_dummies:
-        for column in dummy.columns:
-            extend(body, column, HEIGHT - 0.5)
-            bridge(body, column, dummy.bottom[0])
-    # the right dummy ties the vdda strap over the output pmos to the rail
-    extend(body, load_dummies[1].columns[1], strap_low)
-    strip(body, load.bottom)
-    bridge(body, load.columns[2], load.bottom[1])
-    x, y = middle(load.bottom[0])
+    strip(body, load.bottom[1:5])
+    bridge(body, load.columns[3], load.bottom[2])
+
+    bridge(body, load.columns[0], load.bottom[0])
+    bridge(body, load.columns[-1], load.bottom[-1])
+
+    # vdda down the right edge to the strap over the output pmos
+    x = load.columns[-1][2] + 0.3
+    paint.rect(body, "met1", x, strap_low, x + DUMMY_TIE, HEIGHT - 0.5)
+    x, y = middle(load.bottom[1])
     contact(body, x, y, "met1", "met2")
     paint.wire(body, "met2", [(MIRROR_X, MIRROR_Y), (MIRROR_X, y), (x, y)], WIRE)
 
     # gate_p to load and output
     load_gate_p_y = load.low + 1.0
-    for k in (0, 4):
+    for k in (0, 1, 5, 6):
         contact(body, load.x[k], load_gate_p_y, "met1", "met2")
-    paint.wire(body, "met2", [(GATE_P_X, GATE_P_Y), (GATE_P_X, load_gate_p_y), (load.x[4], load_gate_p_y)], WIRE)
+    paint.wire(body, "met2", [(GATE_P_X, GATE_P_Y), (GATE_P_X, load_gate_p_y), (load.x[6], load_gate_p_y)], WIRE)
     pads = out_p.bottom[0]
     paint.rect(body, "met1", GATE_P_X - 0.2, pads[1], pads[0] + 0.1, pads[3])
     contact(body, GATE_P_X, middle(pads)[1], "met1", "met2")
@@ -283,13 +283,16 @@ def draw_body(cells):
     paint.rect(body, "met3", RC_X - 0.25, miller_y - 0.25, RC_X + 0.25, miller_y + 0.25)
     paint.rect(body, "met4", CC_X - top_plate[0] - 1.0, miller_y - 0.3, RC_X + 0.2, miller_y + 0.3)
 
-    # xsource_float, xref, xsource_stack, xsource_float by drain column
+    # xsource_float, xref, xsource_stack, xsource_float by drain column, between dummies tied to vdda
     source = Device(body, cell("source"), SOURCE_X, 23.5)
-    for column in source.columns[0::2]:
+    for column in source.columns[1::2] + [source.columns[0], source.columns[-1]]:
         extend(body, column, HEIGHT - 0.5)
-    strip(body, source.bottom)
-    bridge(body, source.columns[3], source.bottom[3])
+    strip(body, source.bottom[1:-1])
+    bridge(body, source.columns[4], source.bottom[4])
+    bridge(body, source.columns[0], source.bottom[0])
+    bridge(body, source.columns[-1], source.bottom[-1])
     stack_p1 = Device(body, cell("stack_p1"), 1.3, 24.5)
+    implant(body, "psdm", [stack_p1, source])
     extend(body, stack_p1.columns[1], HEIGHT - 0.5)
     bridge(body, stack_p1.columns[0], stack_p1.bottom[0])
     paint.rect(body, "nwell", 0, 23.3, 27.3, HEIGHT)
@@ -326,7 +329,7 @@ def draw_body(cells):
     contact(body, x, UNIT_Y, "met1", "met2")
     contact(body, x, stack_p2.low + 0.2, "met1", "met2")
     paint.wire(body, "met2", [(x, UNIT_Y), (x, stack_p2.low + 0.2)], WIRE)
-    x, y = unit["sink_ref"].x[0], middle(source.bottom[0])[1]
+    x, y = unit["sink_ref"].x[0], middle(source.bottom[1])[1]
     contact(body, x, UNIT_Y, "met1", "met2")
     contact(body, x, y, "met1", "met2")
     paint.wire(body, "met2", [(x, UNIT_Y), (x, y)], WIRE)
@@ -354,21 +357,23 @@ def draw_body(cells):
 
     # stack_n down from xsource_stack
     low, high = float_n.top[0][1] + 0.16, source.low + 0.3
-    contact(body, source.x[5], high, "met1", "met2")
-    contact(body, source.x[5], low, "met1", "met2")
-    paint.wire(body, "met2", [(source.x[5], high), (source.x[5], low)], WIRE)
+    x = source.x[6]
+    paint.rect(body, "met1", float_n.top[0][0], float_n.top[0][1], x + 0.16, float_n.top[0][3])
+    contact(body, x, high, "met1", "met2")
+    contact(body, x, low, "met1", "met2")
+    paint.wire(body, "met2", [(x, high), (x, low)], WIRE)
 
     # gate_p across the sources
     top = 30.0
-    for k in (1, 7):
+    for k in (2, 8):
         contact(body, source.x[k], top, "met1", "met2")
-    paint.wire(body, "met2", [(source.x[1], top), (GATE_P_X, top), (GATE_P_X, load_gate_p_y)], WIRE)
+    paint.wire(body, "met2", [(source.x[2], top), (GATE_P_X, top), (GATE_P_X, load_gate_p_y)], WIRE)
     y = float_p.low + 1.7
     contact(body, float_p.x[1], y, "met1", "met2")
-    paint.wire(body, "met2", [(source.x[1], top), (source.x[1], 22.6), (float_p.x[1], 22.6), (float_p.x[1], y)], WIRE)
+    paint.wire(body, "met2", [(source.x[2], top), (source.x[2], 22.6), (float_p.x[1], 22.6), (float_p.x[1], y)], WIRE)
     y = 12.6
     contact(body, float_n.x[0], y, "met1", "met2")
-    paint.wire(body, "met2", [(source.x[7], top), (source.x[7], y), (float_n.x[0], y)], WIRE)
+    paint.wire(body, "met2", [(source.x[8], top), (source.x[8], y), (float_n.x[0], y)], WIRE)
 
     return body, ports
 
