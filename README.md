@@ -75,15 +75,27 @@ gives the core's area and wiring capacitance:
 | rdc_core.area_um2 | 23316 um² (211.3 x 110.3 um) |
 | rdc_core.wiring_fF | 1590 fF |
 
-About 950 fF of the wiring capacitance is Magic's coupling between the top and bottom plates of the
-capacitor array, probably counted twice (signoff/pending lists it); it moves only the trimmed scale.
+Of the wiring capacitance, 954 fF lies between the plates of the capacitor array and 49 fF across
+the op-amp's Miller capacitor. It is not wiring. Magic's extraction with the kit's tech file couples
+metal4 to metal3 straight through capm, which sits between them at the top plate's potential, so it
+adds the plates' overlap beside the MIM device that the kit's model already counts (55 fF on one
+25 x 25 um unit extracted alone, tests/test_mim_plates.py). Every extracted figure therefore runs with
+C and the Miller capacitance about 4.5 % high. signoff's extraction counts the term and its route for
+a project netlist refuses one with so much less capacitance, so the item stands in signoff/pending as
+a 'tool:' row. `make mim-plates` stands in: it removes the overlap term, computed from the GDS, from
+the extracted core and op-amp and runs linearity, lin10k and pm_ota on them at tt, ss and ff
+(doc/results/mim_plates.csv). A further 753 fF is sen_sum's coupling to the grounded metal5 shield
+over the capacitor array.
 
 ![rdc_core layout](doc/plots/rdc_core_layout.png)
 
 The plot is drawn by doc/plots/layout_png.py from build/layout/rdc_core.gds. The switches and
 dividers sit at the left, then the comparator and the op-amp, and the 4 x 4 array of capacitor units
 with Rz at the right. sen_sum and vout meet where the op-amp abuts the array, and q, qb and osc stay
-at the left, away from them.
+at the left, away from them. A ring of substrate taps surrounds the array and a metal5 sheet tied to
+vssa covers the integrator. vth runs on metal3 under the comparator between the vcm line and a vssa
+line, 0.37 fF from vdda (couplings bench). The op-amp's input pair, load and PMOS current sources
+each end in a dummy finger in their own diffusion, so every finger sees nearly the same stress.
 
 At 100 kOhm and tt the channel oscillates with a period of 3.45 us and the counter reads 110 counts
 against 110.4 expected (channel bench, same run). The summing node moves 0.33 V at tt and 0.40 V at ff
