@@ -20,7 +20,7 @@ xdut vdda 0 vcm vhi vlo sen_exc sen_sum osc rdc_channel
 
 * sensor
 rsensor sen_exc sen_sum {rsen}
-csensor sen_exc sen_sum {cpar}
+.include "$ROOT/benches/sensor_shunt.inc"
 
 * counter input and wire
 cosc osc 0 20f

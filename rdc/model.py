@@ -12,21 +12,25 @@ A2 = sum_lo - level_lo, the sensor currents I = A/R and the ramps s = I/(C*(1 + 
 
 where d is the comparator's delay at the ramp it sees, tx the charge-equivalent delay of the
 excitation after q, and excursion the integral of the summing node's departure from its settled
-level while the op-amp absorbs the Cp charge. With every extra term at zero, trip points at
-vcm +- G*va and both drive amplitudes at va, T = t_fall + t_rise = 4*R*(G*C - Cp).
+level while the op-amp absorbs the Cp charge. The trip points and the jumps are those of vout's
+settled ramp, not of vout itself, which the comparator's own decision kicks by a few hundred uV.
+With every extra term at zero, trip points at vcm +- G*va and both drive amplitudes at va,
+T = t_fall + t_rise = 4*R*(G*C - Cp).
 
-The noise terms are estimates: ngspice's .noise gives the integrator output's spectrum S(f) with the
-loop held at its operating point, and a period of length T collects
+The noise terms are estimates: ngspice's .noise gives the spectrum S(f) between vout and the
+threshold vth with the loop held at its operating point, and the comparator's own input-referred
+spectrum. The integrator keeps each crossing's error, so a crossing inside a gate moves both halves
+around it the same way. A gate of N periods collects
 
-    sigma_T^2 = integral of S(f) * w(f) df / s^2
+    sigma^2 = integral of S(f) * |sum over k of c_k * exp(-j*pi*f*k*T)|^2 df / s^2
 
-up to the comparator's bandwidth, taken as 1/(2*pi) over its longest delay. For noise current into
-the summing node w = 16*sin(pi*f*T/2)^4, because the excitation reverses each half period; for noise
-at vout itself, sampled at the two crossings that bound a period, w averages 2. No periodic noise
-analysis stands behind them.
+with c = -1, 2, -2, ..., 2, -1 at its 2N + 1 crossings, up to the comparator's bandwidth, taken as
+1/(2*pi) over its longest delay. Noise current into the summing node takes the same weight through
+its spectrum at vout. No periodic noise analysis stands behind these figures.
 """
 
 import argparse
+import cmath
 import csv
 import dataclasses
 import json
@@ -83,7 +87,7 @@ class Parameters:
     trip_hi: float              # comparator static trip points at the taps, V
     trip_lo: float
     opamp_gain: float           # summing node's move against vout's
-    leakage: float              # current into the summing node, A
+    leakage: float              # current into the summing node, A; the simulator's floor in the kit's models
     rz: float                   # series resistor, ohm
     sum_hi: Table               # summing node while the excitation is high, against sensor resistance, V
     sum_lo: Table               # and while it is low
@@ -97,6 +101,8 @@ class Parameters:
     delay_rise: Table           # comparator delay against ramp slope in V/s, s
     delay_fall: Table
     noise: dict = dataclasses.field(default_factory=dict)   # resistance -> (frequency, total, without sensor)
+    comparator_noise: tuple = ()                            # (frequency, input-referred density)
+    divider_ratios: tuple = ()                              # (G_hi, G_lo) of each mismatch sample
 
 
 SCALARS = ("capacitance", "shunt", "ref_cm", "ref_hi", "ref_lo", "tap_hi", "tap_lo", "trip_hi", "trip_lo",
@@ -124,6 +130,12 @@ def _table(entry, name, inverse=False):
     return Table(tuple(at), tuple(values), inverse)
 
 
+def _spectrum(values, name):
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__iter__"):
+        raise TypeError(name)
+    return tuple(_number(x, name) for x in values)
+
+
 def from_dict(data):
     if not isinstance(data, dict):
         raise ModelError("the parameter file must hold one object")
@@ -143,7 +155,7 @@ def from_dict(data):
     noise = {}
     for key, spectrum in data.get("noise", {}).items():
         try:
-            frequency, total, quiet = (tuple(_number(x, "noise") for x in spectrum[part])
+            frequency, total, quiet = (_spectrum(spectrum[part], "noise")
                                        for part in ("frequency", "total", "without_sensor"))
         except (KeyError, TypeError):
             raise ModelError(f"noise at {key}: expected frequency, total and without_sensor") from None
@@ -151,6 +163,24 @@ def from_dict(data):
             raise ModelError(f"noise at {key}: unequal or short spectra")
         noise[_number(float(key), "noise resistance")] = (frequency, total, quiet)
     fields["noise"] = noise
+    if "comparator_noise" in data:
+        entry = data["comparator_noise"]
+        try:
+            frequency, density = (_spectrum(entry[part], "comparator_noise") for part in ("frequency", "density"))
+        except (KeyError, TypeError):
+            raise ModelError("comparator_noise: expected frequency and density") from None
+        if len(frequency) != len(density) or len(frequency) < 2:
+            raise ModelError("comparator_noise: unequal or short spectrum")
+        fields["comparator_noise"] = (frequency, density)
+    if "divider_ratios" in data:
+        entry = data["divider_ratios"]
+        try:
+            high, low = (_spectrum(entry[part], "divider_ratios") for part in ("hi", "lo"))
+        except (KeyError, TypeError):
+            raise ModelError("divider_ratios: expected hi and lo") from None
+        if len(high) != len(low) or len(high) < 2 or not all(0 < g < 1 for g in high + low):
+            raise ModelError("divider_ratios: expected two equal lists of at least two ratios between 0 and 1")
+        fields["divider_ratios"] = tuple(zip(high, low))
     return Parameters(**fields)
 
 
@@ -163,6 +193,12 @@ def to_dict(params):
         data[name] = {"at": list(table.at), "values": list(table.values)}
     data["noise"] = {f"{r:.6g}": {"frequency": list(f), "total": list(t), "without_sensor": list(q)}
                      for r, (f, t, q) in params.noise.items()}
+    if params.comparator_noise:
+        data["comparator_noise"] = {"frequency": list(params.comparator_noise[0]),
+                                    "density": list(params.comparator_noise[1])}
+    if params.divider_ratios:
+        data["divider_ratios"] = {"hi": [g for g, _ in params.divider_ratios],
+                                  "lo": [g for _, g in params.divider_ratios]}
     return data
 
 
@@ -177,22 +213,27 @@ def load(path):
     return from_dict(data)
 
 
-def halves(params, resistance):
-    """Falling and rising half periods, s, from one q edge to the next."""
-    p = params
-    sum_hi, sum_lo = p.sum_hi(resistance), p.sum_lo(resistance)
+def ramps(params, resistance):
+    """Drive amplitudes, sensor currents and vout's ramps in the falling and the rising half.
 
-    # drive amplitudes and sensor currents; vout ramps a little slower than vsum - vout, since the
-    # summing node follows it by the op-amp's gain
-    a1 = p.level_hi(resistance) - sum_hi
-    a2 = sum_lo - p.level_lo(resistance)
+    vout ramps a little slower than vsum - vout, since the summing node follows it by the op-amp's gain.
+    """
+    p = params
+    a1 = p.level_hi(resistance) - p.sum_hi(resistance)
+    a2 = p.sum_lo(resistance) - p.level_lo(resistance)
     i1 = a1 / resistance + p.leakage
     i2 = a2 / resistance - p.leakage
     if a1 <= 0 or a2 <= 0 or i1 <= 0 or i2 <= 0:
         raise ModelError(f"no ramp at {resistance:.4g} ohm: the drive or the leakage is out of range")
     seen = p.capacitance * (1 + 1 / p.opamp_gain)
-    s1 = i1 / seen
-    s2 = i2 / seen
+    return (a1, a2), (i1, i2), (i1 / seen, i2 / seen)
+
+
+def halves(params, resistance):
+    """Falling and rising half periods, s, from one q edge to the next."""
+    p = params
+    sum_hi, sum_lo = p.sum_hi(resistance), p.sum_lo(resistance)
+    (a1, a2), (i1, i2), (s1, s2) = ramps(params, resistance)
 
     # comparator delay at the ramp it sees
     d_hi = p.delay_rise(s2)
@@ -292,47 +333,87 @@ def shunt_sensitivity(params, resistance, change=0.1e-12):
     return 100 * (rf(moved, resistance) / rf(params, resistance) - 1) * 1e-12 / change
 
 
+# divider mismatch
+
+def divider_spread(params, resistance):
+    """Spread, 1 sigma in %, of the divider ratio G = (G_hi + G_lo)/2 over the mismatch samples, and of
+    R*f at this resistance before the trim. The nominal taps still set the period; each sample moves
+    both taps and the trip points with them."""
+    if len(params.divider_ratios) < 2:
+        raise ModelError("the parameter file holds no divider mismatch samples")
+    p = params
+    ratios, values = [], []
+    for high, low in p.divider_ratios:
+        tap_hi = p.ref_cm + high * (p.ref_hi - p.ref_cm)
+        tap_lo = p.ref_cm - low * (p.ref_cm - p.ref_lo)
+        moved = dataclasses.replace(p, tap_hi=tap_hi, tap_lo=tap_lo, trip_hi=p.trip_hi + tap_hi - p.tap_hi,
+                                    trip_lo=p.trip_lo + tap_lo - p.tap_lo)
+        ratios.append((high + low) / 2)
+        values.append(rf(moved, resistance))
+    return 100 * _deviation(ratios) / _mean(ratios), 100 * _deviation(values) / _mean(values)
+
+
+def _mean(values):
+    return sum(values) / len(values)
+
+
+def _deviation(values):
+    middle = _mean(values)
+    return math.sqrt(sum((v - middle) ** 2 for v in values) / (len(values) - 1))
+
+
 # period jitter from .noise, estimates
 
-def _chopped(f, length):
-    """Weight of noise current at the summing node: the excitation reverses each half period, so a
-    slow current adds to one half and takes from the other."""
-    x = f * length
-    return 16 * math.sin(math.pi * x / 2) ** 4 if x < 1 else 6.0
+def crossing_weight(frequency, length, periods=1):
+    """Weight of a noise spectrum at the comparator input in the variance of a gate of the given number of
+    periods, each of the given length. Every crossing inside the gate counts twice, because the ramp after
+    it starts from where the comparator fired; above one cycle per period the weight's mean serves."""
+    if frequency * length >= 1:
+        return 8 * periods - 2
+    count = 2 * periods
+    total = 0j
+    for index in range(count + 1):
+        factor = -1 if index in (0, count) else (2 if index % 2 else -2)
+        total += factor * cmath.exp(-1j * math.pi * frequency * index * length)
+    return abs(total) ** 2
 
 
-def _sampled(f, length):
-    """Weight of noise at vout itself, sampled at the two crossings that bound a period; the chopped
-    weight serves below half the oscillation frequency, where the op-amp's noise acts as a current."""
-    return min(16 * math.sin(math.pi * f * length / 2) ** 4, 2.0) if f * length < 0.5 else 2.0
+def noise_band(params):
+    """Noise bandwidth of the comparator's decision, Hz: 1/(2*pi) over its longest delay."""
+    return 1 / (2 * math.pi * max(params.delay_rise.values + params.delay_fall.values + (1e-9,)))
 
 
-def _jitter(frequency, density, length, slope, bandwidth, weight):
+def _variance(frequency, density, length, periods, bandwidth):
     total, previous = 0.0, None
     for f, s in zip(frequency, density):
         if f > bandwidth:
             break
-        value = s * s * weight(f, length)
+        value = s * s * crossing_weight(f, length, periods)
         if previous is not None:
             total += 0.5 * (value + previous[1]) * (f - previous[0])
         previous = (f, value)
-    return math.sqrt(total) / slope
+    return total
 
 
 def jitter(params, resistance, periods=1):
-    """Estimated rms jitter of a gate of the given number of periods, s, from the sensor and from the
-    op-amp with the rest of the core, from the .noise spectra at vout taken at this resistance."""
+    """Estimated rms jitter of a gate of the given number of periods, s: from the sensor, from the core
+    between vout and vth (op-amp, divider tap, Rz and switches) and from the comparator's input, and
+    their total."""
     found = [r for r in params.noise if abs(r / resistance - 1) < 1e-6]
     if not found:
         raise ModelError(f"the parameter file holds no noise spectrum at {resistance:.6g} ohm")
+    if not params.comparator_noise:
+        raise ModelError("the parameter file holds no comparator noise spectrum")
     frequency, total, quiet = params.noise[found[0]]
-    length = periods * period(params, resistance)
-    amplitude = (params.level_hi(resistance) - params.level_lo(resistance)) / 2
-    slope = amplitude / (resistance * params.capacitance)
-    bandwidth = 1 / (2 * math.pi * max(params.delay_rise.values + params.delay_fall.values + (1e-9,)))
+    length = period(params, resistance)
+    slope = sum(ramps(params, resistance)[2]) / 2
+    bandwidth = noise_band(params)
     sensor = [math.sqrt(max(t * t - q * q, 0.0)) for t, q in zip(total, quiet)]
-    return {"sensor": _jitter(frequency, sensor, length, slope, bandwidth, _chopped),
-            "opamp": _jitter(frequency, quiet, length, slope, bandwidth, _sampled)}
+    parts = {"sensor": _variance(frequency, sensor, length, periods, bandwidth),
+             "core": _variance(frequency, quiet, length, periods, bandwidth),
+             "comparator": _variance(*params.comparator_noise, length, periods, bandwidth)}
+    parts["total"] = sum(parts.values())
+    return {name: math.sqrt(value) / slope for name, value in parts.items()}
 
 
 # sweep for the datasheet
@@ -364,7 +445,10 @@ def sweep_rows(params):
     rows = []
     for resistance in sweep_resistances():
         t_fall, t_rise = halves(params, resistance)
-        noise = jitter(params, resistance) if params.noise else {"sensor": math.nan, "opamp": math.nan}
+        if params.noise:
+            noise = jitter(params, resistance)
+        else:
+            noise = dict.fromkeys(("sensor", "core", "comparator", "total"), math.nan)
         rows.append({
             "corner": params.corner,
             "resistance_ohm": f"{resistance:.6g}",
@@ -373,7 +457,9 @@ def sweep_rows(params):
             "rf_ohm_hz": f"{resistance / (t_fall + t_rise):.6e}",
             "rf_dev_pct": f"{100 * (rf(params, resistance) / trim - 1):.4f}",
             "jitter_sensor_ns_est": f"{noise['sensor'] * 1e9:.4g}",
-            "jitter_opamp_ns_est": f"{noise['opamp'] * 1e9:.4g}",
+            "jitter_core_ns_est": f"{noise['core'] * 1e9:.4g}",
+            "jitter_comparator_ns_est": f"{noise['comparator'] * 1e9:.4g}",
+            "jitter_total_ns_est": f"{noise['total'] * 1e9:.4g}",
             "code_nsel0": f"{code(params, resistance, 0)[0]:.1f}",
             "code_nsel2": f"{code(params, resistance, 2)[0]:.1f}",
             "overflow_nsel2": int(code(params, resistance, 2)[1]),
@@ -405,13 +491,14 @@ def main(argv=None):
         for path in args.params:
             params = load(path)
             rows += sweep_rows(params)
-            scales.append((params.corner, [full_scale(params, nsel) for nsel in sorted(GATES)]))
+            scales.append((params.corner, [full_scale(params, nsel) for nsel in sorted(GATES)], noise_band(params)))
         args.out.parent.mkdir(parents=True, exist_ok=True)
         with args.out.open("w", newline="") as handle:
             handle.write("# generated by rdc/model.py sweep (make model-sweep) from the model bench's parameter files\n")
-            for corner, limits in scales:
+            for corner, limits, band in scales:
                 text = ", ".join(f"nsel {n}: {r:.4g} ohm" for n, r in zip(sorted(GATES), limits))
                 handle.write(f"# full scale at {corner}: {text}\n")
+                handle.write(f"# jitter estimates at {corner}: one period, noise band {band:.4g} Hz\n")
             writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
             writer.writeheader()
             writer.writerows(rows)

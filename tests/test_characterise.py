@@ -1,5 +1,8 @@
+import math
+
 import pytest
 
+import waveforms
 from rdc import characterise
 
 
@@ -23,6 +26,261 @@ def test_line_fit_refuses_a_window_with_too_few_samples():
         characterise.line_fit([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 0.0, 2.0)
 
 
+def test_curve_is_exact_on_a_parabola_and_gives_its_slope():
+    times = [0.01 * index ** 1.3 for index in range(60)]
+    values = [0.4 - 2.0 * (t - 1.0) + 0.3 * (t - 1.0) ** 2 for t in times]
+    curve = characterise.Curve(times, values, 0.0, times[-1], 0.5)
+    assert curve(1.0) == pytest.approx(0.4, abs=1e-12)
+    assert curve(-1.0) == pytest.approx(0.4 + 4.0 + 1.2, abs=1e-9)
+    assert curve.slope(1.0) == pytest.approx(-2.0)
+    assert curve.slope(2.0) == pytest.approx(-1.4)
+
+
+def test_settled_skips_a_decaying_transient_and_keeps_a_clean_ramp():
+    times = [index * 1e-9 for index in range(400)]
+    clean = [0.5 + 1e6 * t for t in times]
+    assert characterise.settled(times, clean, 50e-9, 390e-9) == pytest.approx(50e-9)
+    tail = [v + 0.01 * math.exp(-t / 20e-9) for t, v in zip(times, clean)]
+    start = characterise.settled(times, tail, 50e-9, 390e-9)
+    assert 20e-9 * math.log(0.01 / 100e-6) - 5e-9 < start < 20e-9 * math.log(0.01 / 100e-6) + 5e-9
+
+
+@pytest.mark.parametrize("after, before, sign", [(1.3, 0.5, 1), (0.5, 1.3, -1)])
+def test_excitation_delay_of_a_late_step(after, before, sign):
+    # a 2 ns edge centred 3 ns after q: 3 ns either way; half or double would read 1.5 or 6 ns
+    times = [index * 0.01e-9 for index in range(8000)]
+    edge = 20e-9
+    excitation = [waveforms._ramp_edge(t, edge + 3e-9, 2e-9, before, after) for t in times]
+    assert characterise.excitation_delay(times, excitation, edge, before, after, 70e-9) == pytest.approx(3e-9, rel=1e-3)
+
+
+def test_excitation_moving_before_q_counts_against_the_delay():
+    times = [index * 0.01e-9 for index in range(8000)]
+    excitation = [waveforms._ramp_edge(t, 18e-9, 2e-9, 0.5, 1.3) for t in times]
+    assert characterise.excitation_delay(times, excitation, 20e-9, 0.5, 1.3, 70e-9) == pytest.approx(-2e-9, rel=1e-3)
+
+
+def test_excitation_delay_refuses_a_step_of_nothing():
+    with pytest.raises(characterise.BenchError):
+        characterise.excitation_delay([0.0, 1.0], [0.5, 0.5], 0.5, 0.5, 0.5, 1.0)
+
+
+def test_excursion_is_the_area_against_each_side_s_ramp():
+    times = [index * 0.05e-9 for index in range(4000)]
+    before, after = (lambda t: 0.9), (lambda t: 0.9 + 10.0 * t)
+    node = [before(t) if t < 50e-9 else after(t) - 1e-3 * math.exp(-(t - 50e-9) / 10e-9) for t in times]
+    assert characterise.excursion(times, node, 50e-9, before, after, 190e-9) == pytest.approx(-1e-11, rel=1e-3)
+
+
+@pytest.mark.parametrize("changes", [
+    {},
+    {"delay_rise": 8e-9, "delay_fall": 3e-9},
+    {"excursion_rise": -1e-9, "excursion_fall": -2.5e-9},
+    {"shunt": 4e-12, "ceff": 21e-12},
+    {"sum_hi": 0.8991, "sum_lo": 0.9012},
+    {"resistance": 2e5, "half": 3.2e-6, "rz": 2600.0, "gain": 3000.0},
+])
+def test_loop_analysis_recovers_every_figure(tmp_path, changes):
+    # each figure within 1 %: a lost factor of 2 or a flipped sign in any of them, or in any term of
+    # the charge balance that gives Ceff, moves Ceff by 20 % or more
+    case = waveforms.Loop(**changes)
+    path = waveforms.write(tmp_path / "integrator", waveforms.loop_rows(case))
+    found = characterise.analyse_loop(path, case.resistance, case.shunt, case.vdd / 2)
+    jumps = case.jump()
+    expected = {
+        "capacitance": case.capacitance, "gain": case.gain, "rz": case.rz, "ceff": case.ceff,
+        "level_hi": case.level_hi, "level_lo": case.level_lo,
+        "delay_rise": case.delay_rise, "delay_fall": case.delay_fall,
+        "excursion_rise": case.excursion_rise, "excursion_fall": case.excursion_fall,
+        "jump_fall": jumps["fall"], "jump_rise": jumps["rise"],
+    }
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
+    assert found["sum_hi"] == pytest.approx(case.sum_hi, abs=10e-6)
+    assert found["sum_lo"] == pytest.approx(case.sum_lo, abs=10e-6)
+
+
+def test_loop_analysis_refuses_a_core_comparator_that_fires(tmp_path):
+    case = waveforms.Loop()
+    rows = [row[:6] + ((case.vdd if row[0] < 2.2e-6 else 0.0),) for row in waveforms.loop_rows(case)]
+    path = waveforms.write(tmp_path / "integrator", rows)
+    with pytest.raises(characterise.BenchError, match="fired"):
+        characterise.analyse_loop(path, case.resistance, case.shunt, case.vdd / 2)
+
+
+def test_loop_analysis_refuses_q_edges_out_of_order(tmp_path):
+    case = waveforms.Loop()
+    rows = [row[:5] + (case.vdd - row[5], row[6]) for row in waveforms.loop_rows(case)]
+    path = waveforms.write(tmp_path / "integrator", rows)
+    with pytest.raises(characterise.BenchError, match="rise once"):
+        characterise.analyse_loop(path, case.resistance, case.shunt, case.vdd / 2)
+
+
+def test_loop_analysis_refuses_a_current_that_does_not_reverse(tmp_path):
+    case = waveforms.Loop(level_lo=0.95)
+    path = waveforms.write(tmp_path / "integrator", waveforms.loop_rows(case))
+    with pytest.raises(characterise.BenchError):
+        characterise.analyse_loop(path, case.resistance, case.shunt, case.vdd / 2)
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3 4\n" * 20, "0 0.8 0 0.9 0 x 0 1 0 0 0 1.8\n" * 20])
+def test_loop_analysis_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "integrator"
+    path.write_text(text)
+    with pytest.raises((characterise.BenchError, ValueError)):
+        characterise.analyse_loop(path, 1e5, 2e-12, 0.9)
+
+
+def test_loop_analysis_refuses_a_missing_file(tmp_path):
+    with pytest.raises((characterise.BenchError, ValueError)):
+        characterise.analyse_loop(tmp_path / "absent", 1e5, 2e-12, 0.9)
+
+
+@pytest.mark.parametrize("slope", [1.9e5, -1.9e5, 1.9e3, -1.9e6])
+def test_ramp_level_is_the_line_at_the_decision_without_the_kick(tmp_path, slope):
+    decision = 2e-6 if abs(slope) > 1e4 else 2e-4
+    path = waveforms.write(tmp_path / "ramp", waveforms.ramp_rows(slope, decision, 1.1013))
+    level, fitted, found = characterise.ramp_level(path, "rise" if slope > 0 else "fall", slope, 0.9)
+    assert level == pytest.approx(1.1013, abs=2e-6)
+    assert fitted == pytest.approx(slope, rel=1e-6)
+    assert found == pytest.approx(decision, abs=0.5e-9)
+
+
+def test_ramp_level_refuses_a_ramp_of_another_slope_or_edge(tmp_path):
+    path = waveforms.write(tmp_path / "ramp", waveforms.ramp_rows(1.9e5, 2e-6, 1.1))
+    with pytest.raises(characterise.BenchError, match="ramps at"):
+        characterise.ramp_level(path, "rise", 3.8e5, 0.9)
+    with pytest.raises(characterise.BenchError, match="no fall"):
+        characterise.ramp_level(path, "fall", -1.9e5, 0.9)
+
+
+def test_ramp_level_takes_the_first_edge_of_a_bounce_and_refuses_two_decisions(tmp_path):
+    # 20 uV of ramp is 105 ns at 190 V/s and 1 ns at 19 kV/s; q drops out for 0.5 ns, 2 or 15 ns after its edge
+    def bounced(slope, after):
+        rows = waveforms.ramp_rows(slope, 2e-3, 1.1)
+        return [(t, 0.0 if 2e-3 + after < t < 2e-3 + after + 0.5e-9 else q, v) for t, q, v in rows]
+    path = waveforms.write(tmp_path / "ramp", bounced(190.0, 2e-9))
+    level, _, decision = characterise.ramp_level(path, "rise", 190.0, 0.9)
+    assert decision == pytest.approx(2e-3, abs=1e-10)
+    assert level == pytest.approx(1.1, abs=1e-6)
+    path = waveforms.write(tmp_path / "ramp", bounced(1.9e4, 15e-9))
+    with pytest.raises(characterise.BenchError, match="another"):
+        characterise.ramp_level(path, "rise", 1.9e4, 0.9)
+
+
+def test_comparator_tables_from_known_delays():
+    # ramps cross 0.7001 V falling and 1.0999 V rising, and q follows after the true delays; the
+    # slowest ramp's overshoot sits in the trip point and the other delays are counted from it
+    slopes = [1.9e3, 1.9e4, 1.9e5, 1.9e6]
+    delays = [20e-9, 15e-9, 9e-9, 7e-9]
+    found = {"fall": [(0.7001 - s * d, -s) for s, d in zip(slopes, delays)],
+             "rise": [(1.0999 + s * d, s) for s, d in zip(slopes, delays)]}
+    trips, tables = characterise.comparator_tables(found)
+    overshoot = slopes[0] * delays[0]
+    assert trips["trip_lo"] == pytest.approx(0.7001 - overshoot, abs=1e-12)
+    assert trips["trip_hi"] == pytest.approx(1.0999 + overshoot, abs=1e-12)
+    for edge in ("fall", "rise"):
+        at, values = tables[edge]
+        assert at == pytest.approx(slopes)
+        assert values == pytest.approx([d - overshoot / s for s, d in zip(slopes, delays)], rel=1e-9, abs=1e-18)
+        assert values[1] == pytest.approx(13e-9, rel=1e-9)
+
+
+def test_comparator_tables_refuse_ramps_out_of_order():
+    found = {"fall": [(0.69, -1.9e4), (0.7, -1.9e3)], "rise": [(1.1, 1.9e3), (1.11, 1.9e4)]}
+    with pytest.raises(characterise.BenchError, match="order"):
+        characterise.comparator_tables(found)
+
+
+def test_mismatch_header_switches_mismatch_on_with_a_fixed_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    text = characterise.mismatch_header(header, 7)
+    assert ".param MC_MM_SWITCH=1\n" in text and ".param MC_PR_SWITCH=0\n" in text
+    assert ".option seed=7\n" in text and "seed=1" not in text
+
+
+@pytest.mark.parametrize("text", ["* tt\n.option seed=1\n", "* tt\n.param MC_MM_SWITCH=0\n",
+                                  "* tt\n.param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=0\n.option seed=1\n"])
+def test_mismatch_header_refuses_a_header_it_does_not_know(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(characterise.BenchError):
+        characterise.mismatch_header(header, 7)
+
+
+def test_divider_ratios_from_printed_taps():
+    figures = {"ref_cm": 0.9, "ref_hi": 1.3, "ref_lo": 0.5, "tap_hi_0": 1.1004, "tap_lo_0": 0.6992,
+               "tap_hi_1": 1.0990, "tap_lo_1": 0.7002}
+    ratios = characterise.divider_ratios(figures, 2)
+    assert ratios[0] == pytest.approx((0.501, 0.502))
+    assert ratios[1] == pytest.approx((0.4975, 0.4995))
+
+
+def test_divider_ratios_refuse_missing_or_undrawn_copies():
+    figures = {"ref_cm": 0.9, "ref_hi": 1.3, "ref_lo": 0.5, "tap_hi_0": 1.1, "tap_lo_0": 0.7}
+    with pytest.raises(characterise.BenchError, match="tap_hi_1"):
+        characterise.divider_ratios(figures, 2)
+    figures.update(tap_hi_1=1.1, tap_lo_1=0.7)
+    with pytest.raises(characterise.BenchError, match="drew nothing"):
+        characterise.divider_ratios(figures, 2)
+
+
+def test_resistor_noise_ratio_against_4ktr():
+    density = math.sqrt(4 * characterise.BOLTZMANN * 300.0 * 51e3)
+    assert characterise.resistor_noise_ratio({"check_ohm": 51e3, "check_density": density}, 300.0) == pytest.approx(1.0)
+    assert characterise.resistor_noise_ratio({"check_ohm": 51e3, "check_density": 2 * density}, 300.0) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("text, value", [("2p", 2e-12), ("2pF", 2e-12), ("1.5meg", 1.5e6), ("10k", 1e4),
+                                         ("3e-12", 3e-12), ("470f", 470e-15), ("1M", 1e-3)])
+def test_spice_number(text, value):
+    assert characterise.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "p2", "2 p", "two"])
+def test_spice_number_refuses_a_garbled_value(text):
+    with pytest.raises(characterise.BenchError):
+        characterise.spice_number(text)
+
+
+def test_shunt_capacitance_is_the_specifications_2_pf():
+    assert characterise.shunt_capacitance() == pytest.approx(2e-12)
+
+
+def test_shunt_capacitance_from_a_file(tmp_path):
+    path = tmp_path / "shunt.inc"
+    path.write_text("* shunt\n.param sensor_shunt=3.5p\ncsensor a b {sensor_shunt}\n")
+    assert characterise.shunt_capacitance(path) == pytest.approx(3.5e-12)
+
+
+@pytest.mark.parametrize("text", ["* nothing\n", ".param sensor_shunt=2p\n.param sensor_shunt=3p\n",
+                                  ".param sensor_shunt=2\n", ".param sensor_shunt=abc\n"])
+def test_shunt_capacitance_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "shunt.inc"
+    path.write_text(text)
+    with pytest.raises(characterise.BenchError):
+        characterise.shunt_capacitance(path)
+    with pytest.raises(characterise.BenchError):
+        characterise.shunt_capacitance(tmp_path / "absent.inc")
+
+
+def test_deviations_after_the_trim():
+    # the model's R*f is 0.1 % low at 100 kOhm, the transistors' 0.2 % high
+    model_periods = {1e6: 32e-6, 1e5: 3.2e-6 / 0.999}
+    transistor_periods = {1e6: 33e-6, 1e5: 3.3e-6 / 1.002}
+    found = characterise.deviations(model_periods, transistor_periods)
+    mine, theirs, apart = found[1e5]
+    assert mine == pytest.approx(-0.1)
+    assert theirs == pytest.approx(0.2)
+    assert apart == pytest.approx(100 * (0.999 / 1.002 - 1))
+    assert set(found) == {1e5}
+
+
+def test_labels():
+    assert [characterise.label(r) for r in (1e4, 1e5, 1e6, 1e7, 1e8)] == ["10k", "100k", "1meg", "10meg", "100meg"]
+
+
 def test_read_columns(tmp_path):
     path = tmp_path / "wave"
     path.write_text("".join(f" {t:.3e} {2 * t:.3e} {t:.3e} {3 * t:.3e}\n" for t in range(12)))
@@ -42,9 +300,17 @@ def test_compose_refuses_a_missing_value(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     with pytest.raises(characterise.BenchError, match="RSEN"):
-        characterise.compose("buffer.sp", "buffer", tmp_path)
-    deck = characterise.compose("buffer.sp", "buffer", tmp_path, RSEN="1e6")
+        characterise.compose("integrator.sp", "integrator", tmp_path, THALF="16u")
+    deck = characterise.compose("integrator.sp", "integrator", tmp_path, RSEN="1e6", THALF="16u")
     assert "@" not in deck.read_text()
+
+
+def test_every_model_deck_takes_the_shunt_from_the_include():
+    for deck in ("integrator.sp", "ramp.sp", "noise.sp"):
+        text = (characterise.DECKS / deck).read_text()
+        assert '.include "@ROOT@/benches/sensor_shunt.inc"' in text
+        assert "cpar" not in text
+    assert '.include "$ROOT/benches/sensor_shunt.inc"' in (characterise.ROOT / "benches" / "channel_fixture.inc").read_text()
 
 
 def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):

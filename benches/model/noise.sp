@@ -1,10 +1,11 @@
-rdc model: integrator output noise with the sensor, and leakage into the summing node
+rdc model: noise between vout and the threshold with the sensor, and leakage into the summing node
 
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/benches/model/references.inc"
+.include "@ROOT@/benches/sensor_shunt.inc"
 
-.param rsen=1e15 cpar=2p quiet=1
+.param rsen=1e15 quiet=1
 
 xcore vdda 0 vcm vhi vlo sen_sum vexr_core q_core qb_core osc ib_ota ib_cmp rdc_core
 xbias vdda 0 ib_ota ib_buf ib_cmp rdc_bias
@@ -15,21 +16,35 @@ cqb_core qb_core 0 30f
 cosc osc 0 20f
 
 * sensor from a noiseless drive at vcm, so no current flows at the operating point
-vdrive drive 0 {vcm} ac 1
-rsensor drive sen_sum {rsen} noisy={1 - quiet}
-csensor drive sen_sum {cpar}
+vdrive sen_exc 0 {vcm} ac 1
+rsensor sen_exc sen_sum {rsen} noisy={1 - quiet}
 
 * holds the integrator's operating point and opens above a few hertz, so that .noise sees the
 * loop as it runs between reversals
 lhold xcore.vout sen_sum 1g
 
+* a lone poly resistor of a divider unit's size, against 4kTR
+vcheck check_in 0 0 ac 1
+xcheck check_in check 0 sky130_fd_pr__res_high_po w=0.35 l=50
+ccheck check 0 1p
+vprobe probe_in 0 1
+xprobe probe_in 0 0 sky130_fd_pr__res_high_po w=0.35 l=50
+
 .control
 set num_threads=1
+* KLU breaks .noise
+option sparse
 op
 let leak = i(lhold)
 echo "leakage = $&leak"
 let offset = v(sen_sum) - v(vcm)
 echo "opamp_offset_dc = $&offset"
+let check_ohm = -1 / i(vprobe)
+print check_ohm
+destroy all
+noise v(check) vcheck dec 1 1k 10k
+let check_density = noise1.onoise_spectrum[0]
+print check_density
 destroy all
 
 * each resistance with the sensor noisy, then quiet

@@ -3,9 +3,9 @@ rdc model: the extracted core's comparator on its own integrator ramp
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/benches/model/references.inc"
+.include "@ROOT@/benches/sensor_shunt.inc"
 
 .param rsen=@RSEN@ drive=@DRIVE@
-.csparam half={vdd / 2}
 
 xcore vdda 0 vcm vhi vlo sen_sum vexr_core q qb osc ib_ota ib_cmp rdc_core
 xbias vdda 0 ib_ota ib_buf ib_cmp rdc_bias
@@ -20,8 +20,8 @@ cw_ib_ota ib_ota 0 20f
 cw_ib_cmp ib_cmp 0 20f
 
 * a steady excitation through the sensor, so the ramp has the slope of this resistance
-vdrive drive_node 0 {drive}
-rsensor drive_node sen_sum {rsen}
+vdrive sen_exc 0 {drive}
+rsensor sen_exc sen_sum {rsen}
 
 * start on the ramp, short of the threshold, with the comparator in its state before the crossing
 * breakpoints that hold the step fine around the expected crossing
@@ -35,10 +35,6 @@ rmark mark 0 1meg
 set num_threads=1
 save v(q) v(xcore.vout)
 tran @STEP@ @STOP@ 0 @STEP@
-let level = v(q) - half
-meas tran edge when level=0 @EDGE@=1
-meas tran level_at_edge find v(xcore.vout) at=edge
-echo "edge = $&edge"
-echo "level_at_edge = $&level_at_edge"
+wrdata ramp v(q) v(xcore.vout)
 .endc
 .end

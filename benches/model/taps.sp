@@ -17,17 +17,12 @@ let exr_hi = v(vexr)
 let ref_hi = v(vhi)
 let ref_lo = v(vlo)
 let ref_cm = v(vcm)
-echo "tap_lo = $&tap_lo"
-echo "exr_hi = $&exr_hi"
-echo "ref_hi = $&ref_hi"
-echo "ref_lo = $&ref_lo"
-echo "ref_cm = $&ref_cm"
+print tap_lo exr_hi ref_hi ref_lo ref_cm
 alter vq dc=0
 alter vqb dc=$&supply
 op
 let tap_hi = v(vth)
 let exr_lo = v(vexr)
-echo "tap_hi = $&tap_hi"
-echo "exr_lo = $&exr_lo"
+print tap_hi exr_lo
 .endc
 .end
