@@ -52,7 +52,7 @@ MARGIN = 5e-9
 # a comparator ramp takes fine steps within this share of its expected crossing time either side, and
 # for its decision's longest delay after it
 RAMP_REACH = 0.04
-DECISION = 100e-9
+DECISION = 30e-9
 
 # on the slowest ramps q may bounce within a few ns of its first edge, which counts; edges further
 # apart than this much ramp, V, are refused

@@ -317,3 +317,77 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert characterise.main() == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+@pytest.fixture
+def fake_runs(tmp_path, monkeypatch):
+    """Decks composed into tmp_path and 'run' by returning the given figures."""
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    printed = {}
+    def simulate(deck, expected=()):
+        missing = [name for name in expected if name not in printed]
+        if missing:
+            raise characterise.BenchError(f"{deck.name}: no figure {missing[0]}")
+        return dict(printed)
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    return tmp_path, printed
+
+
+def spectrum(path, density):
+    path.write_text("".join(f" {f:.6e} {density:.6e}\n" for f in (10.0 ** (index / 4) for index in range(40))))
+
+
+def test_noise_refuses_silent_poly_resistors(fake_runs):
+    folder, printed = fake_runs
+    for index in range(len(characterise.model.sweep_resistances())):
+        spectrum(folder / f"noise_total_{index}", 2e-7)
+        spectrum(folder / f"noise_quiet_{index}", 1e-7)
+    density = math.sqrt(4 * characterise.BOLTZMANN * 300.0 * 51e3)
+    printed.update(leakage=-1e-18, opamp_offset_dc=-3e-3, check_ohm=51e3, check_density=density)
+    leakage, offset, spectra = characterise.noise(folder, 300.0)
+    assert leakage == 1e-18 and offset == -3e-3 and len(spectra) == len(characterise.model.sweep_resistances())
+    printed.update(check_density=0.1 * density)
+    with pytest.raises(characterise.BenchError, match="poly resistor"):
+        characterise.noise(folder, 300.0)
+
+
+def test_comparator_noise_averages_both_thresholds_and_refuses_an_unbalanced_servo(fake_runs):
+    folder, printed = fake_runs
+    spectrum(folder / "comparator_noise_lo", 30e-9)
+    spectrum(folder / "comparator_noise_hi", 40e-9)
+    printed.update(decide_lo=1e-3, decide_hi=-2e-3)
+    found = characterise.comparator_noise(folder, {"tap_lo": 0.7, "tap_hi": 1.1})
+    assert found["density"][5] == pytest.approx(math.sqrt((30e-9 ** 2 + 40e-9 ** 2) / 2))
+    printed.update(decide_hi=0.3)
+    with pytest.raises(characterise.BenchError, match="servo"):
+        characterise.comparator_noise(folder, {"tap_lo": 0.7, "tap_hi": 1.1})
+
+
+def test_divider_run_writes_a_mismatch_header_and_reads_each_copy(fake_runs, monkeypatch):
+    folder, printed = fake_runs
+    (folder / "header.spice").write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n")
+    monkeypatch.setattr(characterise, "DIVIDER_COPIES", 3)
+    printed.update(ref_cm=0.9, ref_hi=1.3, ref_lo=0.5, tap_hi_0=1.1, tap_lo_0=0.7, tap_hi_1=1.102, tap_lo_1=0.7,
+                   tap_hi_2=1.1, tap_lo_2=0.698)
+    ratios = characterise.divider(folder)
+    assert [value for pair in ratios for value in pair] == pytest.approx([0.5, 0.5, 0.505, 0.5, 0.5, 0.505])
+    assert ".param MC_MM_SWITCH=1" in (folder / "header_mismatch.spice").read_text()
+    deck = (folder / "divider.sp").read_text()
+    assert "xsw2 vdda 0 vcm vhi vlo q qb vexr2 vth2 rdc_sw" in deck and "header_mismatch.spice" in deck
+
+
+def test_parameters_hold_ceff_from_the_runs_up_to_one_megohm(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    loop = {"capacitance": 21e-12, "gain": 1300.0, "rz": 1310.0, "sum_hi": 0.9, "sum_lo": 0.899,
+            "level_hi": 1.3, "level_lo": 0.5, "delay_rise": 4e-9, "delay_fall": 4e-9,
+            "excursion_rise": 1e-9, "excursion_fall": 2e-9}
+    loops = {r: dict(loop, ceff=21e-12 * (1 - r / 1e9)) for r in (1e4, 1e5, 1e6, 1e7, 1e8)}
+    levels = {"ref_cm": 0.9, "ref_hi": 1.3, "ref_lo": 0.5, "tap_hi": 1.1, "tap_lo": 0.7}
+    delays = {"rise": ([1e3, 1e4], [0.0, 5e-9]), "fall": ([1e3, 1e4], [0.0, 6e-9])}
+    data = characterise.parameters(levels, {"trip_hi": 1.1, "trip_lo": 0.7}, delays, loops, 2e-12)
+    assert data["ceff"]["at"] == [1e4, 1e5, 1e6]
+    assert data["sum_hi"]["at"] == [1e4, 1e5, 1e6, 1e7, 1e8]
+    params = characterise.model.from_dict(data)
+    assert params.ceff(1e8) == pytest.approx(21e-12 * (1 - 1e-3))
