@@ -66,7 +66,8 @@ RAMP_FIT = (20e-3, 2e-3)
 DIVIDER_COPIES = 100
 DIVIDER_SEED = 1
 
-# a lone poly resistor's noise against 4kTR: ngspice gives noise to the kit's resistors only if this holds
+# a lone poly resistor's noise against 4kTR; outside these bounds the kit's resistors would be silent
+# in .noise, and the noise estimate can't stand
 RESISTOR_NOISE = (0.8, 1.25)
 
 
