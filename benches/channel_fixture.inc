@@ -21,6 +21,7 @@ xdut vdda 0 vcm vhi vlo sen_exc sen_sum osc rdc_channel
 * sensor
 rsensor sen_exc sen_sum {rsen}
 .include "$ROOT/benches/sensor_shunt.inc"
+csensor sen_exc sen_sum {sensor_shunt}
 
 * counter input and wire
 cosc osc 0 20f

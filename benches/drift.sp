@@ -2,7 +2,7 @@ rdc drift, R*f at 1M over supply and temperature against 27 C and 1.8 V
 
 .include "$ROOT/benches/channel_fixture.inc"
 
-.param rsen=1meg cpar=2p
+.param rsen=1meg
 
 .control
 set num_threads=1

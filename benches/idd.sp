@@ -2,7 +2,7 @@ rdc supply current over one period, sensor current excluded
 
 .include "$ROOT/benches/channel_fixture.inc"
 
-.param rsen=1meg cpar=2p
+.param rsen=1meg
 .csparam half={vdd / 2} rsen={rsen}
 
 .control

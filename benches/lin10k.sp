@@ -2,7 +2,7 @@ rdc stretch range, R*f at 10k against 1M
 
 .include "$ROOT/benches/channel_fixture.inc"
 
-.param rsen=1meg cpar=2p
+.param rsen=1meg
 .csparam half={vdd / 2}
 
 .control

@@ -2,7 +2,7 @@ rdc linearity, R*f at 100k, 10M and 100M against 1M
 
 .include "$ROOT/benches/channel_fixture.inc"
 
-.param rsen=1meg cpar=2p
+.param rsen=1meg
 .csparam half={vdd / 2} vcmv={vcm}
 
 .control

@@ -2,7 +2,7 @@ rdc mismatch sample, R*f at 100k against its own 1M trim
 
 .include "$ROOT/benches/channel_fixture.inc"
 
-.param rsen=1meg cpar=2p
+.param rsen=1meg
 .csparam half={vdd / 2}
 
 .control

@@ -1,6 +1,7 @@
 rdc_buf loop gain at both excitation levels with the sensor at 10k, 100k and 100M
 
 .param rsen=100k
+.include "$ROOT/benches/sensor_shunt.inc"
 
 vdda vdda 0 {vdd}
 vhigh q_high 0 {vdd}
@@ -24,7 +25,7 @@ rsum_lo sum_s sum_lo 100
 * high level, q high
 xhi vdda 0 in_hi out_hi fb_hi q_high q_low ib_hi rdc_buf
 rsensor_hi out_hi sum_hi {rsen}
-csensor_hi out_hi sum_hi 2p
+csensor_hi out_hi sum_hi {sensor_shunt}
 cwire_hi out_hi 0 100f
 vinj_hi fb_hi out_hi dc 0 ac 1
 iinj_hi 0 fb_hi dc 0 ac 0
@@ -32,7 +33,7 @@ iinj_hi 0 fb_hi dc 0 ac 0
 * low level, q low
 xlo vdda 0 in_lo out_lo fb_lo q_low q_high ib_lo rdc_buf
 rsensor_lo out_lo sum_lo {rsen}
-csensor_lo out_lo sum_lo 2p
+csensor_lo out_lo sum_lo {sensor_shunt}
 cwire_lo out_lo 0 100f
 vinj_lo fb_lo out_lo dc 0 ac 1
 iinj_lo 0 fb_lo dc 0 ac 0

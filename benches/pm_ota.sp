@@ -18,7 +18,8 @@ rexc exc_s sen_exc 100
 
 * sensor with its shunt capacitance
 rsensor sen_exc sen_sum {rsen}
-csensor sen_exc sen_sum 2p
+.include "$ROOT/benches/sensor_shunt.inc"
+csensor sen_exc sen_sum {sensor_shunt}
 cwire_sum sen_sum 0 755f $ sen_sum_other_ff of the extracted core (couplings bench), 739 fF of it under the metal5 shield
 
 * integrating capacitor and rz

@@ -2,7 +2,7 @@ rdc channel with a shorted or an open sensor
 
 .include "$ROOT/benches/channel_fixture.inc"
 
-.param rsen=100 cpar=2p tstop=20u
+.param rsen=100 tstop=20u
 .csparam half={vdd / 2} tstop={tstop}
 
 .control

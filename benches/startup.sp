@@ -3,7 +3,7 @@ rdc start-up at 100 kOhm after a 10 us supply ramp
 .include "$ROOT/spice/rdc_core.spice"
 .include "$ROOT/spice/rdc_channel.spice"
 
-.param rsen=100k cpar=2p tramp=10u
+.param rsen=100k tramp=10u
 .csparam half={vdd / 2} tramp={tramp}
 
 * supply and references ramp together
@@ -18,7 +18,8 @@ rlo vlo_s vlo 100
 xdut vdda 0 vcm vhi vlo sen_exc sen_sum osc rdc_channel
 
 rsensor sen_exc sen_sum {rsen}
-csensor sen_exc sen_sum {cpar}
+.include "$ROOT/benches/sensor_shunt.inc"
+csensor sen_exc sen_sum {sensor_shunt}
 cosc osc 0 20f
 
 .control

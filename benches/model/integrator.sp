@@ -4,6 +4,7 @@ rdc model: extracted integrator and the buffer with the loop opened at the excit
 .include "@NETLIST@"
 .include "@ROOT@/benches/model/references.inc"
 .include "@ROOT@/benches/sensor_shunt.inc"
+csensor sen_exc sen_sum {sensor_shunt}
 
 .param rsen=@RSEN@ thalf=@THALF@
 .csparam thalf={thalf}

@@ -4,6 +4,7 @@ rdc model: noise between vout and the threshold with the sensor, and leakage int
 .include "@NETLIST@"
 .include "@ROOT@/benches/model/references.inc"
 .include "@ROOT@/benches/sensor_shunt.inc"
+csensor sen_exc sen_sum {sensor_shunt}
 
 .param rsen=1e15 quiet=1
 

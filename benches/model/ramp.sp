@@ -4,6 +4,7 @@ rdc model: the extracted core's comparator on its own integrator ramp
 .include "@NETLIST@"
 .include "@ROOT@/benches/model/references.inc"
 .include "@ROOT@/benches/sensor_shunt.inc"
+csensor sen_exc sen_sum {sensor_shunt}
 
 .param rsen=@RSEN@ drive=@DRIVE@
 
