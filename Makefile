@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/rdc_counter.sv rtl/rdc_counter_cosim.sv
 
-.PHONY: all setup tables cosim layout cases test signoff check convert crossings mismatch300 model-sweep supply sensor-faults va-sweep mim-plates records plots clean
+.PHONY: all setup tables cosim layout cases test signoff check convert crossings mismatch300 model-sweep supply sensor-faults va-sweep mim-plates fault-model records plots clean
 
 all: tables cosim layout
 
@@ -88,6 +88,19 @@ va-sweep: all
 	signoff sim signoff/rdc.toml lin10k --corner tt --at va=0.3,0.4,0.5 --out $(BUILD)/va_sweep \
 	    > $(BUILD)/va_sweep.txt 2>&1 || { tail -n 5 $(BUILD)/va_sweep.txt; exit 1; }
 	$(PYTHON) -m rdc.records $(BUILD)/va_sweep --out doc/results/va_sweep.csv
+
+# the model bench at tt on a copy of the committed tree with one planted fault applied
+FAULT ?= rz_length
+
+fault-model:
+	rm -rf $(BUILD)/fault_model
+	mkdir -p $(BUILD)/fault_model/tree doc/results
+	git archive HEAD | tar -x -C $(BUILD)/fault_model/tree
+	cd $(BUILD)/fault_model/tree && git apply $(CURDIR)/tests/faults/$(FAULT).patch
+	$(MAKE) -C $(BUILD)/fault_model/tree layout cosim
+	cd $(BUILD)/fault_model/tree && signoff sim signoff/rdc.toml model --corner tt --out $(CURDIR)/$(BUILD)/fault_model/run \
+	    > $(CURDIR)/$(BUILD)/fault_model/model.txt 2>&1; tail -n 6 $(CURDIR)/$(BUILD)/fault_model/model.txt
+	$(PYTHON) -m rdc.records $(BUILD)/fault_model/run --out doc/results/$(FAULT)_model.csv
 
 # linearity, lin10k and pm_ota on the extracted core and op-amp less Magic's metal4-metal3 term through
 # capm, at tt, ss and ff; the runs' verdicts are kept in doc/results/mim_plates_runs.txt, a failed one too
