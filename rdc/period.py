@@ -6,6 +6,8 @@ Crossings of a level are interpolated linearly between samples.
 
 import argparse
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -26,6 +28,10 @@ REACH = 1 / 100
 
 class WaveformError(ValueError):
     """The file is missing, garbled, or has too few edges for a period."""
+
+
+class DeckError(ValueError):
+    """A run deck that can't be split into the channel and its counter."""
 
 
 def read_wrdata(path, column=0):
@@ -130,6 +136,8 @@ def marks(found, reach, step, stop):
     points = set()
     for time, _ in found:
         start, end = max(0.0, time - reach), min(stop, time + reach)
+        if start >= end:
+            continue
         count = int((end - start) / step + 1e-6)
         points.update(round(start + index * step, 15) for index in range(count + 1))
     points.update((0.0, stop))
@@ -158,6 +166,182 @@ def refuse_unresolved(found, reference, after, reach):
             raise WaveformError(f"the reversal at {time:.6e} s lies outside every fine-step window")
 
 
+# nodes of each kind of element at the top level; x, a and the controlled sources are read apart
+NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "f": 2, "h": 2, "j": 3, "m": 4}
+GROUND = {"0", "gnd"}
+
+
+def logical_lines(text):
+    """The deck's lines with each + continuation joined to its line, as (first index, last index, text)."""
+    lines = text.splitlines()
+    joined = []
+    for index, line in enumerate(lines):
+        if line.startswith("+") and joined:
+            first, _, body = joined[-1]
+            joined[-1] = (first, index, body + " " + line[1:])
+        else:
+            joined.append((index, index, line))
+    return lines, joined
+
+
+def element_nodes(line):
+    """The nodes of one top-level analog element."""
+    words = re.sub(r"\([^)]*\)", " ", line).split()
+    name = words[0].lower()
+    kind = name[0]
+    if kind == "x":
+        bare = [word for word in words[1:] if "=" not in word]
+        if len(bare) < 2:
+            raise DeckError(f"{words[0]}: no nodes before its subcircuit")
+        return bare[:-1]
+    if kind in ("e", "g"):
+        count = 2 if len(words) < 5 or any(mark in " ".join(words[3:5]) for mark in "={") else 4
+    elif kind in NODE_COUNTS:
+        count = NODE_COUNTS[kind]
+    else:
+        raise DeckError(f"{words[0]}: an element of kind {kind!r} that the split can't read")
+    if len(words) < count + 1:
+        raise DeckError(f"{words[0]}: fewer than {count} nodes")
+    return words[1:count + 1]
+
+
+def code_model_ports(line):
+    """Name, port groups and model of an XSPICE instance such as 'aadc [a b] [c d] bridge'."""
+    groups = [group.split() for group in re.findall(r"\[([^\]]*)\]", line)]
+    rest = re.sub(r"\[[^\]]*\]", " ", line).split()
+    if len(rest) < 2:
+        raise DeckError(f"{line.split()[0]}: no model named")
+    if not groups:
+        groups = [[word] for word in rest[1:-1]]
+    return rest[0], groups, rest[-1].lower()
+
+
+def split_counter(text, probe="osc"):
+    """The run deck without its .control block, its code models and the sources that feed only them.
+
+    The code models may read analog nodes through adc_bridge and drive them through dac_bridge; the
+    split refuses a deck in which a kept element touches a node that a dac_bridge drives, or which
+    holds a code model of any other kind with analog ports.
+    """
+    lines, joined = logical_lines(text)
+    keep = [True] * len(lines)
+    models, instances, elements = {}, [], []
+    depth, control = 0, False
+    for first, last, body in joined[1:]:
+        word = body.split()[0].lower() if body.split() else ""
+        drop = False
+        if control:
+            drop = True
+            control = word != ".endc"
+        elif word == ".control":
+            drop = control = True
+        elif word.startswith(".subckt"):
+            depth += 1
+        elif word.startswith(".ends"):
+            depth -= 1
+        elif word == ".end" and depth == 0:
+            drop = True
+        elif word == ".model":
+            parts = body.replace("(", " ").split()
+            if len(parts) >= 3:
+                models[parts[1].lower()] = (parts[2].lower(), first, last)
+        elif depth == 0 and word and word[0] == "a":
+            instances.append((first, last) + code_model_ports(body))
+            drop = True
+        elif depth == 0 and word and word[0].isalpha():
+            elements.append((first, last, body.split()[0], element_nodes(body)))
+        if drop:
+            keep[first:last + 1] = [False] * (last - first + 1)
+    if control:
+        raise DeckError("a .control block without its .endc")
+    if not instances:
+        raise DeckError("the deck holds no code model to leave out")
+
+    read, driven = set(), set()
+    for _, _, name, groups, model in instances:
+        if model not in models:
+            raise DeckError(f"{name}: its model {model} is not in the deck")
+        kind, first, last = models[model]
+        if kind == "adc_bridge":
+            read.update(node.lower() for node in groups[0])
+        elif kind == "dac_bridge":
+            driven.update(node.lower() for node in groups[-1])
+        elif not kind.startswith("d_"):
+            raise DeckError(f"{name}: a code model of kind {kind} whose ports the split can't sort")
+        keep[first:last + 1] = [False] * (last - first + 1)
+
+    # sources and loads connected only to the counter's inputs go with it
+    parent = {}
+
+    def root(node):
+        while parent.setdefault(node, node) != node:
+            node = parent[node]
+        return node
+
+    for *_, nodes in elements:
+        tied = [node.lower() for node in nodes if node.lower() not in GROUND]
+        for node in tied[1:]:
+            parent[root(node)] = root(tied[0])
+    probe_root = root(probe.lower())
+    served = {root(node) for node in read} - {probe_root}
+    for first, last, name, nodes in elements:
+        tied = [node.lower() for node in nodes if node.lower() not in GROUND]
+        if tied and root(tied[0]) in served:
+            keep[first:last + 1] = [False] * (last - first + 1)
+        elif driven.intersection(tied):
+            raise DeckError(f"{name} reads {sorted(driven.intersection(tied))[0]}, which a code model drives")
+    if not any(probe.lower() in [node.lower() for node in nodes] for _, _, _, nodes in elements):
+        raise DeckError(f"no analog element is connected to {probe}")
+    return "\n".join(line for line, kept in zip(lines, keep) if kept) + "\n"
+
+
+def coarse_deck(text, stop, step, largest, wave, probe="osc"):
+    """The channel alone, with a control block that runs the coarse transient and writes the probe."""
+    control = [".control", "set num_threads=1", f"save v({probe})",
+               f"tran {step:.6e} {stop:.6e} 0 {largest:.6e}", f"wrdata {wave} v({probe})", ".endc", ".end"]
+    return split_counter(text, probe) + "\n".join(control) + "\n"
+
+
+def fine_stop(found, stop, reach, after=None, tail=None):
+    """End of the fine pass: stop, or with after and tail the close of the first gate plus reach and tail.
+
+    The gate runs from the first rise after the given time to the next rise, as in cycle with first_rise.
+    """
+    if after is None or tail is None:
+        return stop
+    if tail <= 0:
+        raise ValueError("the tail must be positive")
+    start, length = cycle(found, after, first_rise=True)
+    return min(stop, start + length + reach + tail)
+
+
+def run_coarse(deck, wave, stop, period, simulator="ngspice"):
+    """Run the coarse pass of a run deck in its own ngspice process, and read the probe's waveform.
+
+    The pass runs in the deck's folder, where it writes coarse.sp, coarse.log and the waveform
+    under the name given. Its step is a thousandth of the period, as in the period benches' first pass.
+    """
+    deck = Path(deck)
+    if not deck.is_file():
+        raise DeckError(f"{deck}: no such file")
+    if stop <= 0 or period <= 0:
+        raise ValueError("stop and period must be positive")
+    folder = deck.parent
+    wave = folder / Path(wave).name
+    wave.unlink(missing_ok=True)
+    largest = period / 1000
+    (folder / "coarse.sp").write_text(coarse_deck(deck.read_text(errors="replace"), stop, largest / 10, largest,
+                                                  wave.name))
+    with open(folder / "coarse.log", "w") as log:
+        done = subprocess.run([simulator, "-b", "coarse.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    errors = [line for line in (folder / "coarse.log").read_text(errors="replace").splitlines()
+              if line.lower().startswith("error")]
+    if done.returncode != 0 or errors or not wave.is_file():
+        reason = errors[0] if errors else f"exit status {done.returncode}"
+        raise DeckError(f"the coarse pass failed ({reason}); see {folder / 'coarse.log'}")
+    return read_wrdata(wave)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Periods and reversals of a wrdata waveform.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -180,16 +364,42 @@ def main(argv=None):
     step = commands.add_parser("step", help="print the fine step for a sensor resistance")
     step.add_argument("--resistance", type=float, required=True, help="sensor, ohm")
 
+    coarse = commands.add_parser("coarse", help="run deck's coarse pass without its counter, then its marks; "
+                                                "prints the end of the fine pass")
+    coarse.add_argument("deck", type=Path, help="the run deck")
+    coarse.add_argument("--wave", type=Path, required=True, help="name of the coarse pass's waveform, beside the deck")
+    coarse.add_argument("--resistance", type=float, required=True, help="sensor, ohm; sets the fine step")
+    coarse.add_argument("--stop", type=float, required=True, help="end of the coarse transient, s")
+    coarse.add_argument("--out", type=Path, required=True, help="raw file that holds the vector marks")
+    coarse.add_argument("--after", type=float, help="the gate opens at the first rise after this, s")
+    coarse.add_argument("--tail", type=float, help="time the fine pass runs on after the gate closes, s")
+
     for command in (edges, window, single):
         command.add_argument("file", type=Path)
-        command.add_argument("--level", type=float, required=True)
         command.add_argument("--column", type=int, default=0, help="which saved vector, from 0")
-    for command in (window, single):
+    for command in (edges, window, single, coarse):
+        command.add_argument("--level", type=float, required=True)
+    for command in (window, single, coarse):
         command.add_argument("--period", type=float, required=True, help="nominal period, s")
     args = parser.parse_args(argv)
 
     if args.command == "step":
         print(f"{fine_step(args.resistance):.6e}")
+        return 0
+    if args.command == "coarse":
+        args.out.unlink(missing_ok=True)
+        if args.tail is not None and args.tail <= 0:
+            print("error: the tail must be positive", file=sys.stderr)
+            return 1
+        try:
+            found = reversals(*run_coarse(args.deck, args.wave, args.stop, args.period), args.level)
+            stop = fine_stop(found, args.stop, REACH * args.period, args.after, args.tail)
+            pairs = marks(found, REACH * args.period, fine_step(args.resistance), stop)
+            write_raw(args.out, "marks", pairs)
+        except (ValueError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"{stop:.12e}")
         return 0
     try:
         times, values = read_wrdata(args.file, args.column)
@@ -203,11 +413,12 @@ def main(argv=None):
             print(f"{len(pairs) // 2} breakpoints")
         else:
             after = SETTLE * args.period if args.after is None else args.after
+            checked = min(after, SETTLE * args.period)
             found = reversals(times, values, args.level)
-            refuse_runts(found, after, SHORTEST * args.period)
+            refuse_runts(found, checked, SHORTEST * args.period)
             if args.reference is not None:
                 reference = reversals(*read_wrdata(args.reference, args.column), args.level)
-                refuse_unresolved(found, reference, after, REACH * args.period)
+                refuse_unresolved(found, reference, checked, REACH * args.period)
             start, length = cycle(found, after, args.first_rise)
             print(f"{start:.12e} {length:.12e}")
     except WaveformError as error:

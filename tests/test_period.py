@@ -171,3 +171,131 @@ def test_command_line_marks_fails_on_garbage(tmp_path):
     done = run("marks", CASES / "osc_garbled.txt", "--level", 0.9, "--period", PERIOD, "--resistance", 1e6,
                "--stop", 14e-6, "--out", raw)
     assert done.returncode != 0 and not raw.exists()
+
+
+DECK = CASES / "channel_run.sp"
+
+
+def test_counter_is_split_from_the_channel():
+    text = period.split_counter(DECK.read_text())
+    names = [line.split()[0] for line in text.splitlines()[1:] if line.strip()]
+    assert {"vosc", "rosc", "cosc", "vmark", "rmark", ".param"} <= set(names)
+    for gone in ("aadc", "agate", "adac", "vclk", "rclk", "cclk", "vrst", "rrst", "crst", "vnsel", ".control",
+                 "tran", ".endc", ".end"):
+        assert gone not in names
+    assert ".model" not in names
+    assert text.splitlines()[0] == DECK.read_text().splitlines()[0]
+
+
+def test_coarse_deck_runs_the_probe_alone():
+    text = period.coarse_deck(DECK.read_text(), stop=14e-6, step=3.2e-10, largest=3.2e-9, wave="coarse")
+    control = text[text.index(".control"):].splitlines()
+    assert "tran 3.200000e-10 1.400000e-05 0 3.200000e-09" in control
+    assert "wrdata coarse v(osc)" in control
+    assert control[-1] == ".end" and text.count(".control") == 1
+
+
+def test_counter_that_drives_an_analog_load_is_refused():
+    with pytest.raises(period.DeckError, match="rsense reads valid"):
+        period.split_counter((CASES / "channel_run_loaded.sp").read_text())
+
+
+@pytest.mark.parametrize("change, reason", [
+    (("agate [dosc drst] dvalid gate", "agate [dosc drst] dvalid missing"), "not in the deck"),
+    ((".model gate d_and", ".model gate gain"), "can't sort"),
+    ((".endc\n", ""), "without its .endc"),
+    (("rosc osc_s osc 1k", "rosc osc_s"), "fewer than 2 nodes"),
+    (("cosc osc 0 20f", "tline osc 0 out 0 z0=50 td=1n"), "kind 't'"),
+    (("rosc osc_s osc 1k\ncosc osc 0 20f", "rosc osc_s other 1k"), "connected to osc"),
+])
+def test_garbled_deck_is_refused(change, reason):
+    old, new = change
+    text = DECK.read_text()
+    assert old in text
+    with pytest.raises(period.DeckError, match=reason):
+        period.split_counter(text.replace(old, new))
+
+
+def test_deck_without_a_counter_is_refused():
+    text = "\n".join(line for line in DECK.read_text().splitlines() if not line.startswith("a"))
+    with pytest.raises(period.DeckError, match="no code model"):
+        period.split_counter(text)
+
+
+def test_element_nodes():
+    assert period.element_nodes("rload a b 1k") == ["a", "b"]
+    assert period.element_nodes("vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 14n 31n)") == ["clk_s", "0"]
+    assert period.element_nodes("xdut vdda 0 osc rdc_channel w=2") == ["vdda", "0", "osc"]
+    assert period.element_nodes("ebuf out 0 in 0 2") == ["out", "0", "in", "0"]
+    assert period.element_nodes("eout out 0 vol='v(in) * 2'") == ["out", "0"]
+    assert period.element_nodes("m1 d g s b nch w=1 l=1") == ["d", "g", "s", "b"]
+
+
+def test_fine_stop_closes_after_the_first_gate():
+    found = [(1e-6, "rise"), (2e-6, "fall"), (4e-6, "rise"), (5e-6, "fall"), (7e-6, "rise"), (8e-6, "fall")]
+    # the gate opens at the rise at 4 us and closes at 7 us
+    assert period.fine_stop(found, 20e-6, 30e-9, after=2.1e-6, tail=0.5e-6) == pytest.approx(7.53e-6)
+    assert period.fine_stop(found, 7.2e-6, 30e-9, after=2.1e-6, tail=0.5e-6) == pytest.approx(7.2e-6)
+    assert period.fine_stop(found, 20e-6, 30e-9) == 20e-6
+    with pytest.raises(period.WaveformError):
+        period.fine_stop(found, 20e-6, 30e-9, after=5e-6, tail=0.5e-6)
+
+
+def test_marks_leave_out_reversals_after_the_stop():
+    found = [(1e-6, "rise"), (2e-6, "fall")]
+    pairs = period.marks(found, reach=10e-9, step=1e-9, stop=1.5e-6)
+    times = pairs[0::2]
+    assert max(times) == 1.5e-6 and len(times) == 21 + 2
+    assert times == sorted(times)
+
+
+def test_command_line_coarse_runs_the_channel_alone(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(DECK.read_text())
+    raw = tmp_path / "marks.raw"
+    done = run("coarse", deck, "--wave", tmp_path / "coarse", "--level", 0.9, "--period", PERIOD,
+               "--resistance", 1e5, "--stop", 14e-6, "--after", 2.1e-6, "--tail", 0.5e-6, "--out", raw)
+    assert done.returncode == 0, done.stderr
+    # the gate runs from the rise at 3.71 us to the one at 6.91 us, then a hundredth of the period and the tail
+    assert float(done.stdout) == pytest.approx(6.91e-6 + 32e-9 + 0.5e-6, rel=1e-3)
+    coarse = (tmp_path / "coarse.sp").read_text()
+    assert "aadc" not in coarse and "vclk" not in coarse
+    found = period.reversals(*period.read_wrdata(tmp_path / "coarse"), 0.9)
+    assert [round(time * 1e6, 2) for time, _ in found[:3]] == [0.51, 1.47, 3.71]
+    # five reversals before the stop, 641 steps of 0.1 ns across each window, and both ends
+    count = int(raw.read_text().splitlines()[5].split(":")[1])
+    assert count == 2 * (5 * 641 + 2)
+
+
+def test_command_line_coarse_fails_on_a_bad_deck(tmp_path):
+    raw = tmp_path / "marks.raw"
+    arguments = ("--wave", tmp_path / "coarse", "--level", 0.9, "--period", PERIOD, "--resistance", 1e5,
+                 "--stop", 14e-6, "--out", raw)
+    deck = tmp_path / "run.sp"
+    for text in ((CASES / "channel_run_loaded.sp").read_text(),
+                 DECK.read_text().replace("rosc osc_s osc 1k", "rosc osc_s osc {undefined}")):
+        deck.write_text(text)
+        done = run("coarse", deck, *arguments)
+        assert done.returncode != 0 and done.stdout == "" and not raw.exists()
+    done = run("coarse", tmp_path / "absent.sp", *arguments)
+    assert done.returncode != 0 and "no such file" in done.stderr
+
+
+def test_command_line_cycle_refuses_a_reversal_outside_every_window(tmp_path):
+    times, values = period.read_wrdata(WAVE)
+    moved = tmp_path / "reference.txt"
+    # the reference's second fall comes ten samples (100 ns) late, beyond the 32 ns reach
+    fall = 0.5e-6 + PERIOD + 0.96e-6
+    late = [values[index - 10] if abs(time - fall) < 200e-9 else value
+            for index, (time, value) in enumerate(zip(times, values))]
+    rows = [f"{time:.9e} {value:.9e}" for time, value in zip(times, late)]
+    moved.write_text("\n".join(rows) + "\n")
+    done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", moved, "--after", 0)
+    assert done.returncode != 0 and "outside every fine-step window" in done.stderr and done.stdout == ""
+    # the gate opens after the moved fall, and the fall is still checked
+    done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", moved, "--after", 2.5 * PERIOD,
+               "--first-rise")
+    assert done.returncode != 0 and "outside every fine-step window" in done.stderr
+    done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", WAVE, "--after", 2.5 * PERIOD,
+               "--first-rise")
+    assert done.returncode == 0
