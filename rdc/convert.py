@@ -39,6 +39,14 @@ def figures(log):
     return {name: float(value) for name, value in records.figures(Path(log))}
 
 
+def failure(log):
+    """The first error in a run log, such as a reversal that fell outside the fine-step windows."""
+    for line in Path(log).read_text(errors="replace").splitlines():
+        if line.strip().lower().startswith("error"):
+            return line.strip()
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Convert one resistance with the whole channel and its counter.")
     parser.add_argument("--resistance", default="1meg")
@@ -68,7 +76,10 @@ def main(argv=None):
         return 1
     missing = [name for name in ("code", "period_us", "rf_ohm_hz", "code_err_lsb") if name not in values]
     if missing:
+        reason = failure(logs[0])
         print(f"error: the run printed no {', '.join(missing)}; see {logs[0]}", file=sys.stderr)
+        if reason:
+            print(f"first error in the log: {reason}", file=sys.stderr)
         return 1
 
     netlists = [line for line in done.stdout.splitlines() if line.startswith("Not a sign-off.")]

@@ -34,6 +34,15 @@ def test_figures_read_from_a_log(tmp_path):
     assert convert.figures(log) == {"period_us": 32.1, "code": 1027.0, "rf_ohm_hz": 3.06e10}
 
 
+def test_first_error_read_from_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nperiod_us = 32.1\nerror: the reversal at 7.2e-05 s lies outside every fine-step window\n"
+                   "Error: no such vector osc\n")
+    assert convert.failure(log) == "error: the reversal at 7.2e-05 s lies outside every fine-step window"
+    log.write_text("Circuit: x\nperiod_us = 32.1\n")
+    assert convert.failure(log) is None
+
+
 def test_bad_value_gets_an_error_and_no_run(tmp_path):
     done = subprocess.run([sys.executable, "-m", "rdc.convert", "--resistance", "1M", "--out", str(tmp_path)],
                           capture_output=True, text=True, cwd=ROOT)
