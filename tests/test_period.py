@@ -279,9 +279,11 @@ def test_command_line_coarse_fails_on_a_bad_deck(tmp_path):
         assert done.returncode != 0 and done.stdout == "" and not raw.exists()
     done = run("coarse", tmp_path / "absent.sp", *arguments)
     assert done.returncode != 0 and "no such file" in done.stderr
-    deck.write_text(DECK.read_text())
-    done = run("coarse", deck, *arguments, "--after", 2.1e-6, "--tail", -0.5e-6)
-    assert done.returncode != 0 and "tail" in done.stderr and not (tmp_path / "coarse.sp").exists()
+    fresh = tmp_path / "fresh"
+    fresh.mkdir()
+    (fresh / "run.sp").write_text(DECK.read_text())
+    done = run("coarse", fresh / "run.sp", *arguments, "--after", 2.1e-6, "--tail=-5e-7")
+    assert done.returncode != 0 and "tail" in done.stderr and not (fresh / "coarse.sp").exists()
 
 
 def test_command_line_cycle_refuses_a_reversal_outside_every_window(tmp_path):
