@@ -179,7 +179,7 @@ DECK = CASES / "channel_run.sp"
 def test_counter_is_split_from_the_channel():
     text = period.split_counter(DECK.read_text())
     names = [line.split()[0] for line in text.splitlines()[1:] if line.strip()]
-    assert {"vosc", "rosc", "cosc", "vmark", "rmark", ".param"} <= set(names)
+    assert {".subckt", "vosc", "rosc", ".ends", "xsource", "cosc", "+", "vmark", "rmark", ".param"} <= set(names)
     for gone in ("aadc", "agate", "adac", "vclk", "rclk", "cclk", "vrst", "rrst", "crst", "vnsel", ".control",
                  "tran", ".endc", ".end"):
         assert gone not in names
@@ -204,9 +204,9 @@ def test_counter_that_drives_an_analog_load_is_refused():
     (("agate [dosc drst] dvalid gate", "agate [dosc drst] dvalid missing"), "not in the deck"),
     ((".model gate d_and", ".model gate gain"), "can't sort"),
     ((".endc\n", ""), "without its .endc"),
-    (("rosc osc_s osc 1k", "rosc osc_s"), "fewer than 2 nodes"),
-    (("cosc osc 0 20f", "tline osc 0 out 0 z0=50 td=1n"), "kind 't'"),
-    (("rosc osc_s osc 1k\ncosc osc 0 20f", "rosc osc_s other 1k"), "connected to osc"),
+    (("rmark mark 0 1meg", "rmark mark"), "fewer than 2 nodes"),
+    (("rmark mark 0 1meg", "tline mark 0 out 0 z0=50 td=1n"), "kind 't'"),
+    (("xsource osc source\ncosc osc 0", "xsource other source\ncosc other 0"), "connected to osc"),
 ])
 def test_garbled_deck_is_refused(change, reason):
     old, new = change
@@ -273,7 +273,7 @@ def test_command_line_coarse_fails_on_a_bad_deck(tmp_path):
                  "--stop", 14e-6, "--out", raw)
     deck = tmp_path / "run.sp"
     for text in ((CASES / "channel_run_loaded.sp").read_text(),
-                 DECK.read_text().replace("rosc osc_s osc 1k", "rosc osc_s osc {undefined}")):
+                 DECK.read_text().replace("rosc osc_s out 1k", "rosc osc_s out {undefined}")):
         deck.write_text(text)
         done = run("coarse", deck, *arguments)
         assert done.returncode != 0 and done.stdout == "" and not raw.exists()

@@ -1,8 +1,12 @@
 * oscillator of known period with a stand-in counter
 .param half=0.9
+.subckt source out
 vosc osc_s 0 pulse(0 1.8 0.5u 20n 20n 0.94u 3.2u)
-rosc osc_s osc 1k
-cosc osc 0 20f
+rosc osc_s out 1k
+.ends source
+xsource osc source
+cosc osc 0
++ 20f
 
 vclk clk_s 0 pulse(0 1.8 0 1n 1n 14.6n 31.25n)
 rclk clk_s clk 50
