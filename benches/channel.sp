@@ -6,9 +6,15 @@ rdc channel converting 100 kOhm with the counter at one period
 .csparam rsen={rsen} cpar={cpar} fclk={fclk} trel={trel} tgate={trel + 100n} half={vdd / 2}
 
 * counter clock, reset and gate select, with real edges
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n {0.5 / fclk - 1n} {1 / fclk})
+* The clock is XSPICE's square generator, its levels swapped so that it rises at every whole period
+* as the pulse source before it did. Its corners are temporary breakpoints, whereas a pulse source's
+* are permanent ones, after each of which ngspice cuts the step tenfold. The clock node has no
+* capacitor, whose charge made the truncation-error control cut the step again at every corner.
+* Those cuts took three quarters of the time steps of a conversion at 1 MOhm.
+vclock_control clock_control 0 0
+aclock clock_control clk_s clock
+.model clock square(cntl_array=[-1 1] freq_array=[{fclk} {fclk}] out_low={vdd} out_high=0 duty_cycle=0.5 rise_time=1n fall_time=1n)
 rclk clk_s clk 50
-cclk clk 0 10f
 vrst rst_s 0 pwl(0 0 {trel} 0 {trel + 2n} {vdd})
 rrst rst_s rst_n 1k
 crst rst_n 0 10f

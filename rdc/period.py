@@ -219,9 +219,9 @@ def code_model_ports(line):
 def split_counter(text, probe="osc"):
     """The run deck without its .control block, its code models and the sources that feed only them.
 
-    The code models may read analog nodes through adc_bridge and drive them through dac_bridge; the
-    split refuses a deck in which a kept element touches a node that a dac_bridge drives, or which
-    holds a code model of any other kind with analog ports.
+    The code models may read analog nodes through adc_bridge and square, and drive them through
+    dac_bridge and square; the split refuses a deck in which a kept element touches a node that a
+    code model drives, or which holds a code model of any other kind with analog ports.
     """
     lines, joined = logical_lines(text)
     keep = [True] * len(lines)
@@ -262,11 +262,11 @@ def split_counter(text, probe="osc"):
         if model not in models:
             raise DeckError(f"{name}: its model {model} is not in the deck")
         kind, first, last = models[model]
-        if kind == "adc_bridge":
+        if kind in ("adc_bridge", "square"):
             read.update(node.lower() for node in groups[0])
-        elif kind == "dac_bridge":
+        if kind in ("dac_bridge", "square"):
             driven.update(node.lower() for node in groups[-1])
-        elif not kind.startswith("d_"):
+        if kind not in ("adc_bridge", "dac_bridge", "square") and not kind.startswith("d_"):
             raise DeckError(f"{name}: a code model of kind {kind} whose ports the split can't sort")
         keep[first:last + 1] = [False] * (last - first + 1)
 

@@ -180,7 +180,8 @@ def test_counter_is_split_from_the_channel():
     text = period.split_counter(DECK.read_text())
     names = [line.split()[0] for line in text.splitlines()[1:] if line.strip()]
     assert {".subckt", "vosc", "rosc", ".ends", "xsource", "cosc", "+", "vmark", "rmark", ".param"} <= set(names)
-    for gone in ("aadc", "agate", "adac", "vclk", "rclk", "cclk", "vrst", "rrst", "crst", "vnsel", ".control",
+    for gone in ("aadc", "agate", "adac", "aclock", "vclock_control", "rclk", "cclk", "vrst", "rrst", "crst", "vnsel",
+                 ".control",
                  "tran", ".endc", ".end"):
         assert gone not in names
     assert ".model" not in names
@@ -204,6 +205,7 @@ def test_counter_that_drives_an_analog_load_is_refused():
     (("agate [dosc drst] dvalid gate", "agate [dosc drst] dvalid missing"), "not in the deck"),
     ((".model gate d_and", ".model gate gain"), "can't sort"),
     ((".endc\n", ""), "without its .endc"),
+    (("rmark mark 0 1meg", "rmark mark 0 1meg\nrprobe clk_s osc 1meg"), "reads clk_s, which a code model drives"),
     (("rmark mark 0 1meg", "rmark mark"), "fewer than 2 nodes"),
     (("rmark mark 0 1meg", "tline mark 0 out 0 z0=50 td=1n"), "kind 't'"),
     (("xsource osc source\ncosc osc 0", "xsource other source\ncosc other 0"), "connected to osc"),
@@ -259,7 +261,7 @@ def test_command_line_coarse_runs_the_channel_alone(tmp_path):
     # the gate runs from the rise at 3.71 us to the one at 6.91 us, then a hundredth of the period and the tail
     assert float(done.stdout) == pytest.approx(6.91e-6 + 32e-9 + 0.5e-6, rel=1e-3)
     coarse = (tmp_path / "coarse.sp").read_text()
-    assert "aadc" not in coarse and "vclk" not in coarse
+    assert "aadc" not in coarse and "aclock" not in coarse and "rclk" not in coarse
     found = period.reversals(*period.read_wrdata(tmp_path / "coarse"), 0.9)
     assert [round(time * 1e6, 2) for time, _ in found[:3]] == [0.51, 1.47, 3.71]
     # five reversals before the stop, 641 steps of 0.1 ns across each window, and both ends

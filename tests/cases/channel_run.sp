@@ -8,7 +8,9 @@ xsource osc source
 cosc osc 0
 + 20f
 
-vclk clk_s 0 pulse(0 1.8 0 1n 1n 14.6n 31.25n)
+vclock_control clock_control 0 0
+aclock clock_control clk_s clock
+.model clock square(cntl_array=[-1 1] freq_array=[32meg 32meg] out_low=1.8 out_high=0 duty_cycle=0.5 rise_time=1n fall_time=1n)
 rclk clk_s clk 50
 cclk clk 0 10f
 vrst rst_s 0 pwl(0 0 2u 0 2.002u 1.8)
