@@ -45,8 +45,9 @@ save v(sen_sum) i(vmeter)
 tran 0.05n 400n 0 0.5n
 let charge = integ(i(vmeter))
 
-* each step against a point 2 ns before it, at 3.5 ns, once its 1 ns edge has settled, and at
-* 60.5 ns, once the ramp has added charge; the two give Rz + Ron and 1/C
+* each step against a point 2 ns before it, at 10.5 ns and at 60.5 ns; the two give Rz + Ron and 1/C.
+* The first point waits for the summing node's own capacitance to settle: the core's metal5 shield
+* puts 0.75 pF there, and at 3.5 ns Rz read 10 % low.
 let rz = vector(2)
 let cap = vector(2)
 let starts = vector(2)
@@ -55,7 +56,7 @@ let starts[1] = trise
 let index = 0
 while index < 2
   let t0 = starts[index] - 2e-9
-  let t1 = starts[index] + 3.5e-9
+  let t1 = starts[index] + 10.5e-9
   let t2 = starts[index] + 60.5e-9
   meas tran v0 find v(sen_sum) at=$&t0
   meas tran v1 find v(sen_sum) at=$&t1

@@ -28,7 +28,7 @@ echo "window_us = $&window_us"
 * each code the counter loaded, read 5 ns after its valid pulse
 let code = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11) + 4096*v(c12) + 8192*v(c13) + 16384*v(c14) + 32768*v(c15) + 65536*v(c16) + 131072*v(c17) + 262144*v(c18) + 524288*v(c19) + 1048576*v(c20) + 2097152*v(c21) + 4194304*v(c22) + 8388608*v(c23)
 let flag = v(valid) gt 0.5
-let valid_rises = sum((flag[1,count - 1] - flag[0,count - 2]) gt 0.5)
+let valid_rises = mean((flag[1,count - 1] - flag[0,count - 2]) gt 0.5) * (count - 1)
 echo "valids = $&valid_rises"
 let index = 1
 while index <= valid_rises

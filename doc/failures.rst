@@ -253,3 +253,82 @@ The stock flow passed the SDC's clock period, in ns, to ABC as picoseconds, so s
 counter for a 31 ps clock. ABC_CLOCK_PERIOD_IN_PS is now set to 31250 in flow/config.mk. The timing
 script also sets the kit's via resistances before extraction, because the flow's database holds
 via3 and via4 values 10 and 65 times below them.
+
+Dummies that LVS kept
+---------------------
+
+The first dummies in the op-amp's diffusions had their gates on the rail and both diffusions on the
+end node (gate_p). LVS counted them as devices (19 nfets against 18, 36 pfets against 35), because a
+dummy is dropped only when gate, source and drain are one net. Each dummy now has all three on the end
+node, so it is off with Vgs = 0.
+
+Core layout rules met while shielding
+-------------------------------------
+
+Three rules failed while vth was rerouted and the array shielded. q's metal3 jog at 1.2 um from the
+switches put its port box 0.1 um from qb's (met2.2), so the jog moved to 1.3 um. The via stacks from
+the tap ring up to the metal5 sheet left metal3 pads below the minimum area (m3.6), and now have
+0.5 um pads. The op-amp's current-source group, moved right to take its dummies, broke psdm.1 until it
+shared one psdm box with its neighbour.
+
+Comparator trip points with the decision's kick
+-----------------------------------------------
+
+The model bench read vout at the q edge as the comparator's trip point. The decision itself kicks
+vout by 0.2 to 0.4 mV, by a different amount at each slope, so the model's threshold band read
+0.53 mV too wide at 100 kOhm and tt, most of the model's -0.1 % at 100 kOhm. The bench now fits vout's
+ramp between 20 and 2 mV before the decision and takes that line at the q edge.
+
+Ceff from straight-line fits
+----------------------------
+
+Ceff closed each reversal's charge balance with ramps fitted as straight lines half a period from the
+edge. The sensor current drifts along a ramp, so the lines misplaced the ramp at the edge by about
+1 fC. An ideal integrator (single-pole op-amp, exact R, C and Rz) gave Ceff/C = 1.053 against an
+analysis that bounds it by 1. Ramps are now fitted as parabolas, and the delay and excursion integrals
+start 5 ns before the q edge; the ideal integrator then gives 0.996.
+
+Model at 10 kOhm
+----------------
+
+At 10 kOhm the op-amp recovers from a reversal with a time constant of 16 to 27 ns at ss, and the
+first fitting window started inside that recovery, so the model stood 3.06 % from the transistors at
+ss. The window now starts once the transient is within 100 uV, and the 10 kOhm loop run is repeated at
+the half period that the model predicts from the first pass. The error at ss fell to 0.55 %. In the
+same run the core's own comparator fired at tt (vout dipped to 0.635 V), so the deck's divider
+references moved to vcm +- 1.75·va, whose currents into vcm cancel, and the analysis refuses a run in
+which q moves.
+
+Buffer delay from its own bench
+-------------------------------
+
+The model's buffer bench drove the buffer with a 1 ns PWL edge for q and held its summing node with an
+ideal source, so its charge-equivalent delay read 0.46 ns longer than in the channel. The buffer's
+levels and delays now come from the loop-opened run, which has the real buffer, sensor and summing
+node, and the bench was removed.
+
+Jitter weight of a gate
+-----------------------
+
+The jitter estimate took the noise at vout as sampled at the two crossings that bound a gate, 2σ².
+Every crossing inside a gate decides when the next half period starts, so a gate of N periods collects
+(8N - 2)σ². A discrete simulation in the tests gives the square root of 6 for one period. The
+estimate now uses that weight, with the noise between vout and vth and the comparator's own
+input-referred noise.
+
+Conversion clock
+----------------
+
+The coarse and fine passes alone cut a conversion at 1 MOhm from about 12 minutes to about 4. Three
+quarters of the remaining time steps came from the clock: a pulse source's corners are permanent
+breakpoints, after each of which ngspice cuts the step tenfold, and the clock node's capacitor made
+the truncation-error control cut it again at every edge. The clock is now XSPICE's square generator,
+whose corners are temporary breakpoints, through 50 Ohm with 1 ns edges and no capacitor on the node.
+
+Model bench on the Rz length fault
+----------------------------------
+
+On a copy with Rz drawn 14.4 um long, the model bench read Rz as 3.63 kOhm in every loop run and then
+stopped: at 10 kOhm the lead exceeds the loop delay so far that the model's half period is not
+positive (``make fault-model``, doc/results/rz_length_model_runs.txt). The fault is now caught by
+lead_rz, a row on the integrator's lead read from the summing node in seconds.

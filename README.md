@@ -184,8 +184,24 @@ On a machine with the tools below, from the project's root:
 The first command converts one sensor resistance with the whole channel and its counter at one
 period, through `signoff sim`, and prints the code, the period, R·f and the run folder. R takes
 10k to 100meg (SPICE suffixes k, meg, g; a bare M is refused as ambiguous) and CORNER takes tt, ss or
-ff; any other value gets an error and no run. A conversion at 1 MOhm takes a few minutes, because the
-whole transient runs at the step that resolves the comparator's decision.
+ff; any other value gets an error and no run. A coarse pass of the channel without the counter, in
+an ngspice process of its own, finds the reversals. The fine pass runs the channel with the counter
+and holds the step that resolves the comparator's decision only in windows around them, and it fails
+if a reversal falls outside every window. The time that is left goes mostly to the 32 MHz clock,
+whose edges the transient must follow (about 10 time steps a clock cycle).
+
+| R at tt | Before (whole run at the fine step) | Now | Code, expected, error now |
+|---|---|---|---|
+| 100 kOhm | 426 s | 60.5 s | 110, 110.41, 0.41 LSB |
+| 1 MOhm | 814 s | 190 s | 1105, 1105.35, 0.35 LSB |
+| 10 MOhm | 3290 s | 956 s | 11049, 11048.8, 0.23 LSB |
+
+The times are wall times of one run each on the 8-core machine, shared with other simulations, from
+`farm-bench -n 1` with the old deck and the new one paired in one call at 100 kOhm and 1 MOhm. At
+10 MOhm the old deck outlasts signoff's 30-minute run limit, so it was run as a plain ngspice deck
+and the two were timed in separate calls. A conversion at 1 MOhm takes about three minutes, not the
+one minute aimed at. A clock made of XSPICE gates ran it in 82 s, but it would drop the real clock
+edges that the benches must have, so it is not used.
 
 `make check` is the test command that CI runs (`.ci/run`). One bench can be run at one corner while
 working, for example `signoff sim signoff/rdc.toml channel --corner tt`. Longer runs are make targets
@@ -226,7 +242,7 @@ leaves its last lines in the matching runs file.
 | flow/ | the counter's flow configuration, SDC and flow script |
 | rdc/ | tables.py (gm/ID and inverter delay tables), period.py (reversals, fine-step windows, runt refusal), model.py (the model and its sweep), characterise.py (the model bench), records.py, convert.py (`make convert`), crossings.py (`make crossings`) |
 | signoff/ | rdc.toml and rdc_core.toml, the locked limits files and the pending list |
-| tests/ | unit tests, cases written by tests/make_cases.py, planted faults |
+| tests/ | unit tests; cases, the waveforms written by tests/make_cases.py and hand-written netlists and decks; planted faults |
 | doc/ | datasheet, design review, design failures, corner crossings; results/, the recorded runs; plots/, the plots with their scripts |
 
 ## References
