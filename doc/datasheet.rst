@@ -178,9 +178,10 @@ a window; no run covers a whole half period of an open sensor. A host should tre
 valid for longer than 2^24 clock cycles (0.52 s), as an open sensor.
 
 A shorted sensor (100 Ohm) keeps the loop oscillating, but the buffer then overdrives the summing
-node (0.53 to 1.26 V) and the periods are irregular. Over 18 us at tt the channel gave 132 periods,
-0.14 us on average or about 4 counts at nsel = 0 (``make sensor-faults``). Any code well below that of 10 kOhm (11 counts at
-nsel = 0, 180 at nsel = 2 at tt) marks a short.
+node (0.53 to 1.27 V) and the periods are irregular. In 20 us at tt with the counter at nsel = 0 the
+channel gave 129 periods after the first 2 us, and the counter loaded 127 codes, 68 of 4 counts and
+59 of 5, none with ovf (``make sensor-faults``, doc/results/sensor_faults.csv). Any code well below
+that of 10 kOhm (11 counts at nsel = 0, 180 at nsel = 2 at tt) marks a short.
 
 Electrical characteristics
 --------------------------
