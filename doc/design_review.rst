@@ -193,8 +193,10 @@ that of the schematic as it stands, from the runs named in the README.
        linearity, lin10k and pm_ota on those netlists at tt, ss and ff.
      - tests/test_mim_plates.py (one unit drawn and extracted alone); ``make mim-plates``
        (doc/results/mim_plates.csv)
-     - Open as a 'tool:' row. On the stand-in netlists linearity is 0.068, 0.70 and 0.18 % at tt,
-       ss and ff, pm_ota at least 62.4 degrees (ss), and lin10k 1.78, 9.55 and 1.59 %.
+     - Open as a 'tool:' row. On the stand-in netlists (``make mim-plates``) linearity is 0.068,
+       0.70 and 0.18 % at tt, ss and ff, pm_ota at least 62.4 degrees (ss), and lin10k 1.78, 9.55
+       and 1.59 %, against 0.10, 0.62 and 0.23 %, 63.5 degrees and 1.12, 8.80 and 2.20 % with the
+       term in (signoff run of signoff/rdc.toml). Every specification row holds on both.
    * - DR-18
      - moderate
      - vth ran 32 um along the vdda rail on metal2 in the comparator (5.05 fF of its 13 fF of
@@ -229,4 +231,56 @@ that of the schematic as it stands, from the runs named in the README.
        gaps). pm_ota holds the summing node at the extracted 755 fF.
      - couplings bench, row sen_sum_wiring (at most 800 fF); pm_ota at tt, ss and ff
      - Built. sen_sum couples 753 fF to vssa and 2.6 fF to every other net; pm_ota 63.5 degrees at
-       ss (70.7 before the shield and the dummies).
+       ss (70.7 before the shield and the dummies), and 55.2 degrees at ss with a 4 pF sensor shunt,
+       the thinnest margin of the design (signoff sim of pm_ota with the shunt changed, outside CI).
+   * - DR-21
+     - serious
+     - The model was compared at 1 MOhm only and held its loop tables at their 1 MOhm values above
+       it, although the summing-node step follows the sensor current. Its R·f slope above 1 MOhm
+       had the opposite sign to the extracted core's (100 MOhm: -0.08 % against +0.06 to +0.15 %).
+     - Loop-opened runs and comparator ramps at 10 kOhm, 100 kOhm, 1 MOhm, 10 MOhm and 100 MOhm,
+       every table interpolated in 1/R (Ceff, a capacitance, is held above 1 MOhm, where the lead is
+       under 2 fC and the balance measures only fit residue). The model bench runs the channel on
+       the extracted core at all five resistances and prints the model's deviation at each after
+       the 1 MOhm trim.
+     - model bench, rows model_range (at most 0.1 % from 100 kOhm to 100 MOhm) and model_10k (at
+       most 1 % at 10 kOhm)
+     - Built. Worst 0.0012, 0.023 and 0.0033 % from 100 kOhm to 100 MOhm at tt, ss and ff, and
+       0.22, 0.44 and 0.044 % at 10 kOhm; the locked row at 1 MOhm reads 0.011, 0.013 and
+       0.014 %.
+   * - DR-22
+     - moderate
+     - Ceff was solved so that the model reproduced the loop-opened jump, so an error in any named
+       term hid in the Rz term; the leakage figure was the simulator's floor; the divider term was
+       the nominal ratio; Cp was typed in twice.
+     - Every extraction of the model bench reads a wrdata file and has known-answer tests on
+       synthetic waveforms that catch a factor of two and a flipped sign. Ceff/C is printed and
+       bounded by the analysis (between (C - Cp)/C and 1). The leakage figure is printed as the
+       simulator's floor (nothing at the summing node leaks in the kit's models; the pad and its
+       protection belong to the chip). The divider's ratio spread comes from a fixed-seed mismatch
+       run of 100 copies of rdc_sw. Cp comes from one file, benches/sensor_shunt.inc.
+     - tests/test_characterise.py, tests/test_model.py; model bench, row model_ceff
+     - Built. Ceff/C 0.985, 0.984 and 0.981; divider ratio 0.26 % (1 sigma), 0.32 % of R·f before
+       the trim. Ceff/C sits 1.5 to 1.9 % inside its upper bound.
+   * - DR-23
+     - minor
+     - .noise was taken at vout alone, leaving out the divider tap's and the comparator's noise, and
+       the band was a rule that nothing printed.
+     - .noise between vout and vth, and the comparator's own input-referred noise from a .noise of
+       the comparator; the band is printed (noise_band_hz). A gate of N periods collects
+       (8N - 2) times one crossing's variance, not twice it, since each crossing inside the gate
+       starts a half period.
+     - model bench; tests/test_model.py (a discrete simulation of the crossings)
+     - Built. Estimates at 1 MOhm and tt: 19.8 ns rms a period, band 6.0 MHz.
+   * - DR-24
+     - moderate
+     - Datasheet claims without runs: the open sensor (198 us at 1 TOhm against a half period of
+       16 s), the shorted sensor's code (never counted), the rz_length fault's model figures, and
+       independence of va.
+     - The datasheet now says what the equation and the counter bench show of an open sensor (a
+       period far past the counter's full scale, so a gate ends in overflow). The shorted sensor is
+       run with the counter. The model bench is run on a copy with the fault. va is swept.
+     - ``make sensor-faults``, ``make fault-model``, ``make va-sweep`` (doc/results/)
+     - Built. At 100 Ohm the counter loaded 127 codes of 4 or 5 counts. On the fault the model
+       bench read Rz as 3.63 kOhm and refused 10 kOhm, its half period not positive. R·f at 1 MOhm
+       moved -0.031 % at va = 0.3 V and +0.005 % at 0.5 V against 0.4 V.

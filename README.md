@@ -42,29 +42,45 @@ areas and estimated wire loads. signoff labels such a mixed netlist "schematic" 
 column below says which part is extracted.
 
 Every figure in the first table comes from one `signoff run signoff/rdc.toml` in the work tree on
-21 December 2026 (SIGNOFF PASS), at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
+21 December 2026 (spec rows 19 of 19 passed), at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
 capacitors high) and ff (1.98 V, 85 C, low). Its printed figures are recorded in
 doc/results/signoff_figures.csv (`make records`). The datasheet, doc/datasheet.rst, gives the
 channel's characteristics over the corners and the crossings.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| convert_tt: code error of the whole channel at 100 kOhm, one period | at most 1 LSB | 0.41 LSB | tt | extracted core |
-| convert: the same at every corner | at most 1 LSB | 0.41 LSB | tt | extracted core |
-| linearity: R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm | at most 2 % | 0.60 % | ss | extracted core |
+| convert_tt: code error of the whole channel at 100 kOhm, one period | at most 1 LSB | 0.42 LSB | tt | extracted core |
+| convert: the same at every corner | at most 1 LSB | 0.42 LSB | tt | extracted core |
+| linearity: R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm | at most 2 % | 0.62 % | ss | extracted core |
 | drift: R·f at 1 MOhm over supply and temperature | at most 1.5 % | 0.41 % | ff | extracted core |
-| mismatch: 30 samples at tt, each trimmed at its own 1 MOhm | at most 2 % | 0.39 % | tt | extracted core, schematic buffer and bias |
-| pm_ota: op-amp phase margin, sensor at 10 kOhm, 100 kOhm, 100 MOhm | at least 55 deg | 70.7 deg | ss | extracted op-amp |
+| mismatch: 30 samples at tt, each trimmed at its own 1 MOhm | at most 2 % | 0.42 % | tt | extracted core, schematic buffer and bias |
+| pm_ota: op-amp phase margin, sensor at 10 kOhm, 100 kOhm, 100 MOhm | at least 55 deg | 63.5 deg | ss | extracted op-amp, summing node's wiring from the core |
 | pm_buf: buffer phase margin, both levels, the same sensors | at least 55 deg | 65.0 deg | ss | schematic |
-| startup: first reversal at 100 kOhm after a 10 us supply ramp | at most 50 us | 10.9 us | ff | extracted core |
+| startup: first reversal at 100 kOhm after a 10 us supply ramp | at most 50 us | 11.1 us | ff | extracted core |
 | idd: supply current, sensor excluded | at most 400 uA | 306 uA | tt | extracted core |
-| lin10k (stretch): R·f at 10 kOhm against 1 MOhm | at most 5 % | 8.5 % (missed) | ss | extracted core |
-| model: Python model against extracted transistors, R·f at 1 MOhm | at most 0.5 % | 0.15 % | ff | model; extracted core |
+| lin10k (stretch): R·f at 10 kOhm against 1 MOhm | at most 5 % | 8.8 % (missed) | ss | extracted core |
+| model: Python model against extracted transistors, R·f at 1 MOhm | at most 0.5 % | 0.014 % | ff | model; extracted core |
 | counter_bench: failures of the counter's self-checking bench | 0 | 0 (4414 checks) | | RTL, Icarus |
 | counter_reset: outputs with an unknown bit after reset | 0 | 0 | | RTL, Icarus |
 | counter_route: violations after detailed routing | 0 | 0 | | sky130hd, stock flow |
 | counter_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.39 ns | slow | sky130hd, stock flow |
 | counter_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.090 ns | fast | sky130hd, stock flow |
+
+Rows of the project's own stand in signoff/rdc.own.limits.toml and signoff/rdc_core.own.limits.toml,
+beside the locked ones. Their limits were set from analysis before the runs, and they are judged like
+the specification's rows. The figures come from the same run, except lead_rz, which comes from
+`signoff sim signoff/rdc.toml lead --corner tt,ss,ff` after its first reading point moved from 3.5 ns
+to 10.5 ns (the summing node's 0.75 pF to the metal5 shield made it read 10 % low at 3.5 ns), and the
+two couplings rows, which come from `signoff run signoff/rdc_core.toml`.
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| model_range: model against transistors after the trim, 100 kOhm to 100 MOhm | at most 0.1 % | 0.023 % | ss | model; extracted core |
+| model_10k: the same at 10 kOhm | at most 1 % | 0.44 % | ss | model; extracted core |
+| model_ceff: Ceff/C of the loop-opened run at 1 MOhm | 0.9 to 1.0 | 0.981 to 0.985 | ff, tt | extracted core |
+| lead_rz: Rz and the op-amp's output device, from the summing node's step | 1100 to 1700 ohm | 1166 to 1424 ohm | ff, ss | extracted core |
+| vth_vdda: the threshold's coupling to vdda | at most 0.5 fF | 0.37 fF | | extracted core |
+| sen_sum_wiring: the summing node's wiring but its own devices' plates | at most 800 fF | 755 fF | | extracted core |
 
 The drawn core's own configuration holds the linearity row on the extracted core alone
 (`signoff run signoff/rdc_core.toml`, same day): 0.12 % at tt, 0.60 % at ss and 0.24 % at ff. That run
@@ -104,15 +120,21 @@ Rz.
 
 The Python model (rdc/model.py) is the period equation with each extra term taken from block runs at
 the same corner: the capacitor, the op-amp's summing-node level in each half and its gain, the Rz
-lead with its Ceff and the summing-node excursion from the extracted integrator with the loop opened
-at the excitation, both divider taps, the buffer's levels and step delay with the sensor load, the
-extracted comparator's trip points and delay against the slope of its own ramp, the leakage into the
-summing node at the corner's temperature, and .noise of the integrator with the sensor. The model
-bench (rdc/characterise.py, the decks in benches/model/) runs them, then the channel at 1 MOhm on the
-extracted core, and prints the model's R·f error and each term's share. The model agrees within
-0.09 % at tt, 0.05 % at ss and 0.15 % at ff. `make model-sweep` runs the model bench at each corner
-and the model from 10 kOhm to 1 GOhm (doc/results/model_sweep.csv). The noise terms are estimates,
-since ngspice has no periodic noise analysis.
+lead with its Ceff, the buffer's levels and step delay and the summing-node excursion from the
+extracted integrator with the buffer and the sensor and the loop opened at the excitation, both
+divider taps and their spread in a fixed-seed mismatch run, the extracted comparator's trip points
+and delay against the slope of its own ramp, and .noise between vout and vth with the comparator's
+own input noise. Every table is taken at 10 kOhm, 100 kOhm, 1 MOhm, 10 MOhm and 100 MOhm and
+interpolated in 1/R. The model bench (rdc/characterise.py, the decks in benches/model/) runs them,
+then the channel on the extracted core at the same five resistances, and prints the model's R·f
+error at 1 MOhm, its deviation from the transistors at each resistance after the 1 MOhm trim, and
+each term's share. In the signoff run above the model agrees within 0.011, 0.013 and 0.014 % at
+1 MOhm (tt, ss, ff), within 0.023 % from 100 kOhm to 100 MOhm and within 0.44 % at 10 kOhm. The
+bench takes about 8.5 minutes a corner. Nothing at the summing node leaks in the kit's models, so the
+leakage figure is printed as the simulator's floor (leakage_simulator_floor_pa); the pad and its
+protection belong to the chip that integrates the channel. `make model-sweep` runs the model bench
+at each corner and the model from 10 kOhm to 1 GOhm (doc/results/model_sweep.csv). The noise terms
+are estimates, since ngspice has no periodic noise analysis.
 
 The counter's bench (benches/counter_tb.sv) runs in Icarus on the oscillator periods of the model
 sweep at every corner, 10 kOhm to 1 GOhm, and checks every code against the count of its gate, with
@@ -138,7 +160,7 @@ copy:
 |---|---|---|
 | core_missing_vout_via | a via left out between the comparator input and the op-amp output | LVS, signoff/rdc_core.toml |
 | ota_miller_width | the Miller capacitor a tenth of its width, in the schematic and the layout script | pm_ota (5.4 to 14.2 degrees) |
-| rz_length | Rz drawn 14.4 um long for 4.44 um, in the schematic and the layout script | linearity (4.9 to 5.3 %); at tt the model bench on the patched copy reads Rz as 3.62 kOhm and its share as -0.91 % (against 1.31 kOhm and -0.34 %) |
+| rz_length | Rz drawn 14.4 um long for 4.44 um, in the schematic and the layout script | lead_rz; `make fault-model` runs the model bench at tt on the patched copy: it reads Rz as 3.63 kOhm in every loop run and refuses 10 kOhm, where the model's half period is not positive (doc/results/rz_length_model_runs.txt) |
 | counter_sync_reset_low | the osc synchroniser resets to 0, so osc high at release makes a false edge | counter_bench (2 failures) |
 
 Every row of the specification is built, and both configurations end SIGNOFF PASS. The stretch row
@@ -213,7 +235,10 @@ whose results are recorded:
 | `make mismatch300` | the mismatch bench at 300 samples | this file |
 | `make model-sweep` | the model bench at tt, ss and ff, and the model from 10 kOhm to 1 GOhm | doc/results/model_sweep.csv, model_figures.csv, model_runs.txt |
 | `make supply` | the idd bench at 100 kOhm and 1 MOhm at every corner and crossing | doc/results/supply_100k.csv, supply_1meg.csv, supply_runs.txt |
-| `make sensor-faults` | the channel with a shorted and an open sensor at tt | doc/results/sensor_faults.csv |
+| `make sensor-faults` | the channel with its counter, a shorted and an open sensor at tt | doc/results/sensor_faults.csv |
+| `make va-sweep` | R·f at 1 MOhm, and at 10 kOhm against it, with va at 0.3, 0.4 and 0.5 V, tt | doc/results/va_sweep.csv |
+| `make mim-plates` | linearity, lin10k and pm_ota at tt, ss and ff on the extracted netlists less Magic's plate coupling through capm | doc/results/mim_plates.csv, mim_plates_runs.txt |
+| `make fault-model FAULT=rz_length` | the model bench at tt on a copy with one planted fault | doc/results/rz_length_model_runs.txt |
 | `make records` | the printed figures of the last `make signoff` | doc/results/signoff_figures.csv |
 | `make plots` | the datasheet's plots from the records | doc/plots/*.png |
 
@@ -238,9 +263,9 @@ leaves its last lines in the matching runs file.
 | spice/ | one block a file: rdc_bias, rdc_ota, rdc_buf, rdc_cmp, rdc_sw, and the levels rdc_core and rdc_channel |
 | layout/ | the core's layout script: one file a block (rdc_ota, integrator, rdc_cmp, rdc_sw), rdc_core.py that places and wires them, draw.py with layers, contacts and the Magic device generator call |
 | rtl/ | rdc_counter.sv and the d_cosim wrapper with one input and one output vector |
-| benches/ | ngspice decks, one for each row and a few block benches; model/, the model bench's block decks; the counter's bench and reset test with their runners; crossings.toml and datasheet.toml, configurations for the make targets |
+| benches/ | ngspice decks, one for each row and a few block benches; model/, the model bench's block decks; the counter's bench and reset test with their runners; sensor_shunt.inc, the sensor's shunt capacitance for every bench; crossings.toml, datasheet.toml and mim_plates.toml, configurations for the make targets |
 | flow/ | the counter's flow configuration, SDC and flow script |
-| rdc/ | tables.py (gm/ID and inverter delay tables), period.py (reversals, fine-step windows, runt refusal), model.py (the model and its sweep), characterise.py (the model bench), records.py, convert.py (`make convert`), crossings.py (`make crossings`) |
+| rdc/ | tables.py (gm/ID and inverter delay tables), period.py (reversals, fine-step windows, runt refusal), model.py (the model and its sweep), characterise.py (the model bench), records.py, convert.py (`make convert`), crossings.py (`make crossings`), couplings.py (the couplings bench), mim_plates.py (`make mim-plates`) |
 | signoff/ | rdc.toml and rdc_core.toml, the locked limits files and the pending list |
 | tests/ | unit tests; cases, the waveforms written by tests/make_cases.py and hand-written netlists and decks; planted faults |
 | doc/ | datasheet, design review, design failures, corner crossings; results/, the recorded runs; plots/, the plots with their scripts |
