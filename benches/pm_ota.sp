@@ -20,7 +20,7 @@ rexc exc_s sen_exc 100
 rsensor sen_exc sen_sum {rsen}
 .include "$ROOT/benches/sensor_shunt.inc"
 csensor sen_exc sen_sum {sensor_shunt}
-cwire_sum sen_sum 0 755f $ sen_sum_other_ff of the extracted core (couplings bench), 739 fF of it under the metal5 shield
+cwire_sum sen_sum 0 100f $ the summing node's wiring budget, held by the row sen_sum_wiring on the extracted core (17 fF there)
 
 * integrating capacitor and rz
 xcint sen_sum cbot sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16

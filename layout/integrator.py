@@ -16,10 +16,10 @@ ARRAY_X = 17.43
 ARRAY_Y = 15.4
 BUS = 1.0
 
-# substrate ring and metal5 shield
+# substrate ring
 RING = 0.41
 RING_CLEAR = 0.28
-SHIELD_VIA_X = 0.96
+RING_X = 0.96
 OUTER_MARGIN = 0.8
 
 # the op-amp's inn and out leave its right edge at these heights, so the two blocks abutted join on met2
@@ -40,9 +40,9 @@ def draw_body(cells):
     lower_bus = ARRAY_Y + contact_strip[1] - 0.3 - BUS
     upper_bus = top_row + contact_strip[3] + 0.3
 
-    # the shield's via stacks stand right of the sheet, their met4 pads clear of the last contact strip
-    shield_via_x = round(width + SHIELD_VIA_X, 2)
-    outer = shield_via_x + OUTER_MARGIN
+    # the ring's right side stands clear of the last contact strip
+    ring_x = round(width + RING_X, 2)
+    outer = ring_x + OUTER_MARGIN
 
     # rail and substrate taps
     ports["vssa"] = ("met1", paint.rect(body, "met1", 0, 0, outer, RAIL))
@@ -99,10 +99,10 @@ def draw_body(cells):
     paint.rect(body, "met1", x - 0.15, 0, x + 0.15, ring[3])
 
     # tap ring round the array
-    # the left side shares its implant with the guard ring of rz and passes under the sheet's edge
+    # the left side shares its implant with the guard ring of rz
     guard = moved(paint.shapes(rz, "tap"), rz_x, rz_y)
     ring_left = round(max(box[2] for box in guard) + RING_CLEAR, 2)
-    ring_right = round(shield_via_x - RING / 2, 2)
+    ring_right = round(ring_x - RING / 2, 2)
     ring_top = round(upper_bus + BUS / 2 + RING / 2, 2)
     ring_low = round(RAIL / 2 - RING / 2, 2)
     implant_left = max(box[2] for box in moved(paint.shapes(rz, "psdm"), rz_x, rz_y)) - 0.05
@@ -110,12 +110,8 @@ def draw_body(cells):
     tap_strip(body, ring_right, ring_low, ring_right + RING, ring_top)
     tap_strip(body, ring_left, ring_top - RING, ring_right + RING, ring_top)
 
-    # grounded metal5 over the block, tied down through the ring's right side
-    paint.rect(body, "met5", 0, 0, outer, upper_bus + BUS)
-    for j in range(ROWS):
-        y = ARRAY_Y + j * PITCH_Y
-        contact(body, shield_via_x, y, "met1", "met5")
-        paint.rect(body, "met3", shield_via_x - 0.25, y - 0.25, shield_via_x + 0.25, y + 0.25)
+    # no metal5 here: a grounded sheet put 0.74 pF on sen_sum and left the op-amp 55.1 degrees at
+    # the slow, cold, low-passive crossing, so the block's documentation declares metal5 blocked instead
 
     return body, ports
 
