@@ -46,8 +46,8 @@ tran 0.05n 400n 0 0.5n
 let charge = integ(i(vmeter))
 
 * each step against a point 2 ns before it, at 10.5 ns and at 60.5 ns; the two give Rz + Ron and 1/C.
-* The first point waits for the summing node's own capacitance to settle: the core's metal5 shield
-* puts 0.75 pF there, and at 3.5 ns Rz read 10 % low.
+* The first point waits until the summing node's own capacitance has settled: with 0.75 pF there,
+* Rz read 10 % low at 3.5 ns.
 let rz = vector(2)
 let cap = vector(2)
 let starts = vector(2)

@@ -15,8 +15,10 @@ die, and the channel then converts 100 kOhm to 100 MOhm within 2 % at every corn
 
 The channel is built in SKY130 for a supply of 1.62 to 1.98 V and -40 to 85 C. The integrator
 op-amp, its capacitor, the comparator and the dividers with their switches form the drawn core
-(rdc_core, 211.3 x 110.3 um). The excitation buffer and the bias are schematic blocks and the
-counter is synthesisable SystemVerilog.
+(rdc_core, 213.1 x 110.3 um). The excitation buffer and the bias are schematic blocks and the
+counter is synthesisable SystemVerilog. A ring of substrate taps surrounds the capacitor array, and
+metal5 is blocked over the integrator (the capacitor array, Rz and the op-amp's right edge): the chip
+that places the core must route no metal5 there, since the summing node lies on the array's metal4.
 
 Block diagram
 -------------
@@ -301,7 +303,7 @@ crossings where a crossing column is given.
      - extracted core, idd bench (iref_ua)
    * - Core area
      -
-     - 23316 um²
+     - 23510 um²
      -
      -
      - layout, rdc_core.toml

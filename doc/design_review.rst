@@ -194,9 +194,8 @@ that of the schematic as it stands, from the runs named in the README.
      - tests/test_mim_plates.py (one unit drawn and extracted alone); ``make mim-plates``
        (doc/results/mim_plates.csv)
      - Open as a 'tool:' row. On the stand-in netlists (``make mim-plates``) linearity is 0.068,
-       0.70 and 0.18 % at tt, ss and ff, pm_ota at least 62.4 degrees (ss), and lin10k 1.78, 9.55
-       and 1.59 %, against 0.10, 0.62 and 0.23 %, 63.5 degrees and 1.12, 8.80 and 2.20 % with the
-       term in (signoff run of signoff/rdc.toml). Every specification row holds on both.
+       0.69 and 0.18 % at tt, ss and ff, pm_ota at least 67.4 degrees (ss), and lin10k 1.77, 9.45
+       and 1.54 %. Every specification row holds on them.
    * - DR-18
      - moderate
      - vth ran 32 um along the vdda rail on metal2 in the comparator (5.05 fF of its 13 fF of
@@ -225,14 +224,18 @@ that of the schematic as it stands, from the runs named in the README.
      - moderate
      - The capacitor array had p-taps along one edge only, and sen_sum's metal4 was the top drawn
        layer, so substrate noise and any metal5 strap of the chip couple into the integrator.
-     - A p-tap ring on all four sides of the array and a metal5 sheet to vssa over the whole
-       integrator. The sheet adds 739 fF from sen_sum to vssa, which lowers the feedback factor's
-       pole through Rz; a metal5 mesh saves little before it stops shielding (588 fF with 3.2 um
-       gaps). pm_ota holds the summing node at the extracted 755 fF.
-     - couplings bench, row sen_sum_wiring (at most 800 fF); pm_ota at tt, ss and ff
-     - Built. sen_sum couples 753 fF to vssa and 2.6 fF to every other net; pm_ota 63.5 degrees at
-       ss (70.7 before the shield and the dummies), and 55.2 degrees at ss with a 4 pF sensor shunt,
-       the thinnest margin of the design (signoff sim of pm_ota with the shunt changed, outside CI).
+     - A p-tap ring on all four sides of the array. A grounded metal5 sheet over the integrator was
+       drawn first: it put 739 fF from sen_sum to vssa, which lowers the feedback factor's pole
+       through Rz, and pm_ota fell to 63.5 degrees at ss and 55.1 degrees at the slow, cold,
+       low-passive crossing (a metal5 mesh saved little before it stopped shielding: 588 fF with
+       3.2 um gaps). The shield does not fit the op-amp's margin, so metal5 is declared blocked over
+       the integrator in the datasheet's layout notes and the README, and the chip must route no
+       metal5 there.
+     - couplings bench, row sen_sum_wiring (at most 100 fF); pm_ota at tt, ss and ff and at the
+       crossings
+     - Built. sen_sum couples 14.3 fF to vssa and 16.9 fF to every net but its devices' plates;
+       pm_ota 68.5 degrees at ss and 59.5 degrees at the worst crossing, with the summing node held
+       at the 100 fF budget.
    * - DR-21
      - serious
      - The model was compared at 1 MOhm only and held its loop tables at their 1 MOhm values above

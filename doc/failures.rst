@@ -332,3 +332,14 @@ On a copy with Rz drawn 14.4 um long, the model bench read Rz as 3.63 kOhm in ev
 stopped: at 10 kOhm the lead exceeds the loop delay so far that the model's half period is not
 positive (``make fault-model``, doc/results/rz_length_model_runs.txt). The fault is now caught by
 lead_rz, a row on the integrator's lead read from the summing node in seconds.
+
+Metal5 shield over the integrator
+---------------------------------
+
+A grounded metal5 sheet was drawn over the capacitor array to keep the chip's metal5 and substrate
+noise off sen_sum. It added 739 fF from sen_sum to vssa, which lowers the feedback factor's pole
+through Rz. pm_ota fell from 70.7 to 63.5 degrees at ss, and to 55.1 degrees at the slow, cold,
+low-passive crossing (``signoff sim benches/crossings.toml pm_ota``). A metal5 mesh with 3.2 um gaps
+still added 588 fF. The sheet was removed and metal5 is declared blocked over the integrator; the tap
+ring round the array stays. pm_ota then reads 68.5 degrees at ss and 59.5 degrees at that crossing
+with the summing node at its 100 fF budget.

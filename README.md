@@ -54,7 +54,7 @@ channel's characteristics over the corners and the crossings.
 | linearity: R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm | at most 2 % | 0.62 % | ss | extracted core |
 | drift: R·f at 1 MOhm over supply and temperature | at most 1.5 % | 0.41 % | ff | extracted core |
 | mismatch: 30 samples at tt, each trimmed at its own 1 MOhm | at most 2 % | 0.42 % | tt | extracted core, schematic buffer and bias |
-| pm_ota: op-amp phase margin, sensor at 10 kOhm, 100 kOhm, 100 MOhm | at least 55 deg | 63.5 deg | ss | extracted op-amp, summing node's wiring from the core |
+| pm_ota: op-amp phase margin, sensor at 10 kOhm, 100 kOhm, 100 MOhm | at least 55 deg | 63.5 deg | ss | extracted op-amp, summing node's wiring budget |
 | pm_buf: buffer phase margin, both levels, the same sensors | at least 55 deg | 65.0 deg | ss | schematic |
 | startup: first reversal at 100 kOhm after a 10 us supply ramp | at most 50 us | 11.1 us | ff | extracted core |
 | idd: supply current, sensor excluded | at most 400 uA | 306 uA | tt | extracted core |
@@ -80,7 +80,7 @@ two couplings rows, which come from `signoff run signoff/rdc_core.toml`.
 | model_ceff: Ceff/C of the loop-opened run at 1 MOhm | 0.9 to 1.0 | 0.981 to 0.985 | ff, tt | extracted core |
 | lead_rz: Rz and the op-amp's output device, from the summing node's step | 1100 to 1700 ohm | 1166 to 1424 ohm | ff, ss | extracted core |
 | vth_vdda: the threshold's coupling to vdda | at most 0.5 fF | 0.37 fF | | extracted core |
-| sen_sum_wiring: the summing node's wiring but its own devices' plates | at most 800 fF | 755 fF | | extracted core |
+| sen_sum_wiring: the summing node's wiring but its own devices' plates | at most 100 fF | 17 fF | | extracted core |
 
 The drawn core's own configuration holds the linearity row on the extracted core alone
 (`signoff run signoff/rdc_core.toml`, same day): 0.12 % at tt, 0.60 % at ss and 0.24 % at ff. That run
@@ -100,16 +100,17 @@ C and the Miller capacitance about 4.5 % high. signoff's extraction counts the t
 a project netlist refuses one with so much less capacitance, so the item stands in signoff/pending as
 a 'tool:' row. `make mim-plates` stands in: it removes the overlap term, computed from the GDS, from
 the extracted core and op-amp and runs linearity, lin10k and pm_ota on them at tt, ss and ff
-(doc/results/mim_plates.csv). A further 753 fF is sen_sum's coupling to the grounded metal5 shield
-over the capacitor array.
+(doc/results/mim_plates.csv).
 
 ![rdc_core layout](doc/plots/rdc_core_layout.png)
 
 The plot is drawn by doc/plots/layout_png.py from build/layout/rdc_core.gds. The switches and
 dividers sit at the left, then the comparator and the op-amp, and the 4 x 4 array of capacitor units
 with Rz at the right. sen_sum and vout meet where the op-amp abuts the array, and q, qb and osc stay
-at the left, away from them. A ring of substrate taps surrounds the array and a metal5 sheet tied to
-vssa covers the integrator. vth runs on metal3 under the comparator between the vcm line and a vssa
+at the left, away from them. A ring of substrate taps surrounds the array. Metal5 is blocked over the
+integrator (the capacitor array, Rz and the op-amp's right edge): a chip that places the core must
+route no metal5 over it. A grounded metal5 sheet there put 0.74 pF on sen_sum and cost the op-amp
+its margin (Design failures, under doc/). vth runs on metal3 under the comparator between the vcm line and a vssa
 line, 0.37 fF from vdda (couplings bench). The op-amp's input pair, load and PMOS current sources
 each end in a dummy finger in their own diffusion, so every finger sees nearly the same stress.
 
