@@ -55,6 +55,14 @@ plan. The bias is timed from the start of its 10 us supply ramp, so its 5 us tar
 Every bounded figure is met at every crossing, so no block was mended for the crossings beyond the
 phase-margin changes that the sensor range called for.
 
+The core was redrawn after that run (the threshold wire, the dummies in the op-amp's diffusions and
+the tap ring round the capacitor array), and the op-amp's loop-gain bench now holds the summing node
+at its 100 fF wiring budget. Only pm_ota was run again at the crossings on the redrawn core
+(``signoff sim benches/crossings.toml pm_ota`` at all eight, same day). It reads 68.5, 59.5, 69.0,
+79.8, 61.6, 71.7, 70.8 and 74.2 degrees in the order of the table's columns, the lowest at
+ss_cold_rclow; the table's row below keeps the earlier run. Every other figure is from the core as it
+was drawn before.
+
 .. list-table::
    :header-rows: 1
    :stub-columns: 1

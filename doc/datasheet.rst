@@ -194,7 +194,10 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 sf and fs corners, Corner crossings). Each figure names its source: the Python model, the
 transistor-level schematic, or the extracted core (the drawn core's capacitance-only extraction,
 with the buffer and the bias schematic). Minimum and maximum are over the corners, and over the
-crossings where a crossing column is given.
+crossings where a crossing column is given. The corner figures are from the sign-off run of one
+``.ci/run`` on a clean clone (21 December 2026). The crossing columns come from ``make crossings``
+on the core as drawn before the repairs of DR-18 to DR-20, except the op-amp's phase margin, which
+was run again at every crossing on the redrawn core (Corner crossings).
 
 .. list-table:: Accuracy after trim
    :header-rows: 1
@@ -208,20 +211,20 @@ crossings where a crossing column is given.
      - Source
    * - R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm (limit 2 %)
      -
-     - 0.12 %
-     - 0.60 %
+     - 0.10 %
+     - 0.61 %
      - 0.75 %
      - extracted core, linearity bench; crossings from Corner crossings
    * - R·f at 10 kOhm against 1 MOhm (stretch, 5 % not met)
      -
-     - 0.96 %
-     - 8.52 %
+     - 1.09 %
+     - 8.70 %
      -
      - extracted core, lin10k bench
    * - R·f from 100 kOhm to 1 GOhm against 1 MOhm
-     - -0.69 %
+     - -0.64 %
      -
-     - 0.15 %
+     - 0.23 %
      -
      - model sweep
    * - R·f at 1 MOhm over 1.62 to 1.98 V and -40 to 85 C (limit 1.5 %)
@@ -233,7 +236,7 @@ crossings where a crossing column is given.
    * - R·f at 100 kOhm, 30 mismatch samples, each trimmed (limit 2 %)
      -
      -
-     - 0.39 %
+     - 0.42 %
      -
      - extracted core, mismatch bench
    * - The same, 300 samples
@@ -241,17 +244,29 @@ crossings where a crossing column is given.
      -
      - 0.51 %
      -
-     - extracted core, make mismatch300
+     - extracted core as drawn before DR-18 to DR-20, make mismatch300
    * - Code against the period at 100 kOhm, one period (limit 1 LSB)
      -
-     - 0.41 LSB
-     - 0.41 LSB
+     - 0.42 LSB
+     - 0.42 LSB
      - 0.46 LSB
      - extracted core with the counter, channel bench
    * - Model against transistors, R·f at 1 MOhm (limit 0.5 %)
-     - 0.05 %
-     - 0.09 %
-     - 0.15 %
+     - 0.011 %
+     - 0.011 %
+     - 0.014 %
+     -
+     - model bench
+   * - Model against transistors after the trim, 100 kOhm to 100 MOhm (goal 0.1 %)
+     -
+     - 0.004 %
+     - 0.023 %
+     -
+     - model bench
+   * - Model against transistors after the trim, 10 kOhm (goal 1 %)
+     -
+     - 0.20 %
+     - 0.56 %
      -
      - model bench
 
@@ -266,10 +281,10 @@ crossings where a crossing column is given.
      - Crossings, min or max
      - Source
    * - Op-amp phase margin, sensor 10 kOhm to 100 MOhm (limit 55 deg)
-     - 70.7 deg
+     - 68.5 deg
      -
      -
-     - 62.0 deg
+     - 59.5 deg
      - extracted op-amp, pm_ota bench
    * - Buffer phase margin, both levels, the same sensors (limit 55 deg)
      - 65.0 deg
@@ -280,7 +295,7 @@ crossings where a crossing column is given.
    * - First reversal at 100 kOhm after a 10 us supply ramp (limit 50 us)
      -
      -
-     - 10.9 us
+     - 11.0 us
      - 11.3 us
      - extracted core, startup bench
    * - Supply current, sensor excluded, 1 MOhm (limit 400 uA at tt)
@@ -315,10 +330,13 @@ for 489 uA.
 Noise
 ~~~~~
 
-The figures below are estimates. ngspice has no periodic noise analysis, so the model integrates the
-.noise spectrum of the integrator output at the operating point, with the weights of the rules in
-the model (rdc/model.py), up to the comparator's bandwidth. They are rms jitter of one period at
-tt.
+The figures below are estimates. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the model integrates .noise spectra at the operating point: the noise between vout and
+vth (the integrator, the sensor and the divider tap) and the comparator's own input-referred noise,
+each up to the comparator's bandwidth, which the bench prints (noise_band_hz, 4.9 MHz at tt). Each
+crossing inside a gate decides when the next half period starts, so a gate of N periods collects
+(8N - 2) times the variance of one crossing (rdc/model.py). The table gives rms jitter of one period
+at tt (``make model-sweep``, doc/results/model_sweep.csv).
 
 .. list-table:: Period jitter, estimates (model sweep, tt)
    :header-rows: 1
@@ -326,32 +344,41 @@ tt.
    * - R
      - Period
      - Sensor thermal noise
-     - Op-amp and core
+     - Integrator and tap
+     - Comparator
+     - Total
      - Relative
    * - 100 kOhm
-     - 3.46 us
+     - 3.45 us
      - 0.13 ns
-     - 1.1 ns
-     - 3.2e-4
+     - 1.5 ns
+     - 0.71 ns
+     - 1.7 ns
+     - 4.9e-4
    * - 1 MOhm
-     - 34.6 us
+     - 34.5 us
      - 1.3 ns
-     - 11 ns
-     - 3.3e-4
+     - 16 ns
+     - 7.2 ns
+     - 18 ns
+     - 5.1e-4
    * - 10 MOhm
-     - 346 us
+     - 345 us
      - 13 ns
-     - 115 ns
-     - 3.3e-4
+     - 165 ns
+     - 73 ns
+     - 181 ns
+     - 5.2e-4
    * - 100 MOhm
-     - 3.46 ms
+     - 3.45 ms
      - 132 ns
-     - 1.2 us
-     - 3.4e-4
+     - 1.7 us
+     - 0.74 us
+     - 1.8 us
+     - 5.4e-4
 
-The op-amp and core term is mostly noise at vout sampled at the two crossings that bound a gate, so
-it does not grow with the gate, and the sensor term grows with the square root of the gate. At
-nsel = 2 the two together fall to about 2e-5 of the reading.
+The noise at the crossings dominates, and the share of one reading falls as the square root of the
+gate grows: at nsel = 2 (16 periods) the estimate is about 1.5e-4 of the reading.
 
 Error terms
 ~~~~~~~~~~~
@@ -372,33 +399,33 @@ change with R, supply and temperature remains.
      - -20.3
      - -26.7
    * - Drive amplitudes (buffer levels)
-     - 0.31
+     - 0.32
      - 0.13
      - 0.86
    * - Op-amp (finite gain, summing-node step with output current)
      - 0.19
-     - 0.23
+     - 0.24
      - 0.19
    * - Comparator delay
-     - 0.18
      - 0.17
+     - 0.20
      - 0.16
    * - Comparator trip points
-     - 0.11
-     - 0.11
-     - 0.19
+     - 0.011
+     - 0.014
+     - 0.021
    * - Buffer step delay
-     - 0.05
+     - 0.04
      - 0.08
      - 0.03
    * - Summing-node excursion
-     - 0.02
-     - 0.02
-     - 0.02
+     - 0.03
+     - 0.03
+     - 0.03
    * - Rz lead (-4·Rz·Ceff)
+     - -0.32
      - -0.34
-     - -0.36
-     - -0.31
+     - -0.29
    * - Divider ratio
      - 0.00
      - 0.00
@@ -408,8 +435,20 @@ change with R, supply and temperature remains.
      - 0.00
      - 0.00
 
-No junction touches the summing node and the kit's models give the op-amp's input gates no leakage,
-so the leakage term is zero at every corner, 85 C included.
+The shares are from ``make model-sweep`` (doc/results/model_figures.csv). The divider ratio enters
+at its drawn value. Its spread, from a fixed-seed mismatch run of 100 copies of rdc_sw in the model
+bench, is 0.26 % (1 sigma) of G, or 0.32 % of R·f before the trim, which the trim absorbs. No junction
+touches the summing node and the kit's models give the op-amp's input gates no leakage, so the
+leakage figure is the simulator's floor (a few fA) and the term is zero at every corner, 85 C
+included. The pad and its protection belong to the chip that integrates the channel, which must add
+their leakage at 100 MOhm. Ceff/C, the share of C that Rz's lead acts on, is 0.995, 0.996 and 0.992
+at tt, ss and ff, inside its bounds of (C - Cp)/C and 1.
+
+The excitation amplitude cancels from the period to first order. With va at 0.3, 0.4 and 0.5 V at
+tt, R·f at 1 MOhm reads 2.89412, 2.89501 and 2.89515 · 10^10 Ohm·Hz, within -0.031 % and +0.005 % of
+its value at 0.4 V (``make va-sweep``, doc/results/va_sweep.csv). At 10 kOhm the residual loop delay
+does depend on va: R·f there stands +0.15, -1.12 and -2.37 % from its 1 MOhm value, so the trim holds
+for the va it was taken at.
 
 Counter
 ~~~~~~~

@@ -234,8 +234,8 @@ that of the schematic as it stands, from the runs named in the README.
      - couplings bench, row sen_sum_wiring (at most 100 fF); pm_ota at tt, ss and ff and at the
        crossings
      - Built. sen_sum couples 14.3 fF to vssa and 16.9 fF to every net but its devices' plates;
-       pm_ota 68.5 degrees at ss and 59.5 degrees at the worst crossing, with the summing node held
-       at the 100 fF budget.
+       pm_ota 68.5 degrees at ss (sign-off run of ``.ci/run``) and 59.5 degrees at the worst
+       crossing, with the summing node held at the 100 fF budget.
    * - DR-21
      - serious
      - The model was compared at 1 MOhm only and held its loop tables at their 1 MOhm values above
@@ -248,9 +248,9 @@ that of the schematic as it stands, from the runs named in the README.
        the 1 MOhm trim.
      - model bench, rows model_range (at most 0.1 % from 100 kOhm to 100 MOhm) and model_10k (at
        most 1 % at 10 kOhm)
-     - Built. Worst 0.0012, 0.023 and 0.0033 % from 100 kOhm to 100 MOhm at tt, ss and ff, and
-       0.22, 0.44 and 0.044 % at 10 kOhm; the locked row at 1 MOhm reads 0.011, 0.013 and
-       0.014 %.
+     - Built. Worst 0.0037, 0.023 and 0.0038 % from 100 kOhm to 100 MOhm at tt, ss and ff, and
+       0.20, 0.56 and 0.061 % at 10 kOhm; the locked row at 1 MOhm reads 0.011, 0.012 and 0.014 %
+       (sign-off run of ``.ci/run``).
    * - DR-22
      - moderate
      - Ceff was solved so that the model reproduced the loop-opened jump, so an error in any named
@@ -263,8 +263,8 @@ that of the schematic as it stands, from the runs named in the README.
        protection belong to the chip). The divider's ratio spread comes from a fixed-seed mismatch
        run of 100 copies of rdc_sw. Cp comes from one file, benches/sensor_shunt.inc.
      - tests/test_characterise.py, tests/test_model.py; model bench, row model_ceff
-     - Built. Ceff/C 0.985, 0.984 and 0.981; divider ratio 0.26 % (1 sigma), 0.32 % of R·f before
-       the trim. Ceff/C sits 1.5 to 1.9 % inside its upper bound.
+     - Built. Ceff/C 0.995, 0.996 and 0.992; divider ratio 0.26 % (1 sigma), 0.32 % of R·f before
+       the trim. Ceff/C sits 0.5 to 0.8 % inside its upper bound.
    * - DR-23
      - minor
      - .noise was taken at vout alone, leaving out the divider tap's and the comparator's noise, and
@@ -274,7 +274,7 @@ that of the schematic as it stands, from the runs named in the README.
        (8N - 2) times one crossing's variance, not twice it, since each crossing inside the gate
        starts a half period.
      - model bench; tests/test_model.py (a discrete simulation of the crossings)
-     - Built. Estimates at 1 MOhm and tt: 19.8 ns rms a period, band 6.0 MHz.
+     - Built. Estimates at 1 MOhm and tt: 17.6 ns rms a period, band 4.9 MHz.
    * - DR-24
      - moderate
      - Datasheet claims without runs: the open sensor (198 us at 1 TOhm against a half period of

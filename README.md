@@ -34,31 +34,30 @@ change one half period up and the other down and cancel over a period. The per-d
 
 The core (rdc_core: the integrator op-amp, Rz, the 20 pF capacitor, the comparator and the dividers
 with their switches) is drawn by layout/rdc_core.py and passes DRC in the kit's KLayout deck and in
-Magic, and LVS against its schematic (`signoff run signoff/rdc_core.toml`, SIGNOFF PASS, 101 devices
-and 12 ports). Its capacitance-only extraction replaces the core's schematic in every channel bench
+Magic, and LVS against its schematic (`signoff run signoff/rdc_core.toml`, SIGNOFF PASS). Its capacitance-only extraction replaces the core's schematic in every channel bench
 (channel, linearity, drift, mismatch, lin10k, startup, idd). The op-amp is also drawn alone, and its
 extraction serves the op-amp's loop-gain bench. The buffer and the bias stay schematic, with junction
 areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its table; the
 column below says which part is extracted.
 
-Every figure in the first table comes from one `signoff run signoff/rdc.toml` in the work tree on
-21 December 2026 (spec rows 19 of 19 passed), at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
-capacitors high) and ff (1.98 V, 85 C, low). Its printed figures are recorded in
-doc/results/signoff_figures.csv (`make records`). The datasheet, doc/datasheet.rst, gives the
-channel's characteristics over the corners and the crossings.
+Every figure in the first table comes from the `signoff run signoff/rdc.toml` of one `.ci/run` on a
+clean clone on 21 December 2026 (spec rows 19 of 19 passed), at the corners tt (1.8 V, 27 C), ss
+(1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). `make records` writes the
+printed figures of the last `make signoff` to doc/results/signoff_figures.csv. The datasheet,
+doc/datasheet.rst, gives the channel's characteristics over the corners and the crossings.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | convert_tt: code error of the whole channel at 100 kOhm, one period | at most 1 LSB | 0.42 LSB | tt | extracted core |
 | convert: the same at every corner | at most 1 LSB | 0.42 LSB | tt | extracted core |
-| linearity: R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm | at most 2 % | 0.62 % | ss | extracted core |
+| linearity: R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm | at most 2 % | 0.61 % | ss | extracted core |
 | drift: R·f at 1 MOhm over supply and temperature | at most 1.5 % | 0.41 % | ff | extracted core |
 | mismatch: 30 samples at tt, each trimmed at its own 1 MOhm | at most 2 % | 0.42 % | tt | extracted core, schematic buffer and bias |
-| pm_ota: op-amp phase margin, sensor at 10 kOhm, 100 kOhm, 100 MOhm | at least 55 deg | 63.5 deg | ss | extracted op-amp, summing node's wiring budget |
+| pm_ota: op-amp phase margin, sensor at 10 kOhm, 100 kOhm, 100 MOhm | at least 55 deg | 68.5 deg | ss | extracted op-amp, summing node's wiring budget |
 | pm_buf: buffer phase margin, both levels, the same sensors | at least 55 deg | 65.0 deg | ss | schematic |
-| startup: first reversal at 100 kOhm after a 10 us supply ramp | at most 50 us | 11.1 us | ff | extracted core |
+| startup: first reversal at 100 kOhm after a 10 us supply ramp | at most 50 us | 11.0 us | ff | extracted core |
 | idd: supply current, sensor excluded | at most 400 uA | 306 uA | tt | extracted core |
-| lin10k (stretch): R·f at 10 kOhm against 1 MOhm | at most 5 % | 8.8 % (missed) | ss | extracted core |
+| lin10k (stretch): R·f at 10 kOhm against 1 MOhm | at most 5 % | 8.7 % (missed) | ss | extracted core |
 | model: Python model against extracted transistors, R·f at 1 MOhm | at most 0.5 % | 0.014 % | ff | model; extracted core |
 | counter_bench: failures of the counter's self-checking bench | 0 | 0 (4414 checks) | | RTL, Icarus |
 | counter_reset: outputs with an unknown bit after reset | 0 | 0 | | RTL, Icarus |
@@ -68,28 +67,26 @@ channel's characteristics over the corners and the crossings.
 
 Rows of the project's own stand in signoff/rdc.own.limits.toml and signoff/rdc_core.own.limits.toml,
 beside the locked ones. Their limits were set from analysis before the runs, and they are judged like
-the specification's rows. The figures come from the same run, except lead_rz, which comes from
-`signoff sim signoff/rdc.toml lead --corner tt,ss,ff` after its first reading point moved from 3.5 ns
-to 10.5 ns (the summing node's 0.75 pF to the metal5 shield made it read 10 % low at 3.5 ns), and the
-two couplings rows, which come from `signoff run signoff/rdc_core.toml`.
+the specification's rows. The figures come from the same run, the two couplings rows from its
+`signoff run signoff/rdc_core.toml`.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | model_range: model against transistors after the trim, 100 kOhm to 100 MOhm | at most 0.1 % | 0.023 % | ss | model; extracted core |
-| model_10k: the same at 10 kOhm | at most 1 % | 0.44 % | ss | model; extracted core |
-| model_ceff: Ceff/C of the loop-opened run at 1 MOhm | 0.9 to 1.0 | 0.981 to 0.985 | ff, tt | extracted core |
-| lead_rz: Rz and the op-amp's output device, from the summing node's step | 1100 to 1700 ohm | 1166 to 1424 ohm | ff, ss | extracted core |
+| model_10k: the same at 10 kOhm | at most 1 % | 0.56 % | ss | model; extracted core |
+| model_ceff: Ceff/C of the loop-opened run at 1 MOhm | 0.9 to 1.0 | 0.992 to 0.996 | ff, ss | extracted core |
+| lead_rz: Rz and the op-amp's output device, from the summing node's step | 1100 to 1700 ohm | 1254 to 1509 ohm | ff, ss | extracted core |
 | vth_vdda: the threshold's coupling to vdda | at most 0.5 fF | 0.37 fF | | extracted core |
 | sen_sum_wiring: the summing node's wiring but its own devices' plates | at most 100 fF | 17 fF | | extracted core |
 
-The drawn core's own configuration holds the linearity row on the extracted core alone
-(`signoff run signoff/rdc_core.toml`, same day): 0.12 % at tt, 0.60 % at ss and 0.24 % at ff. That run
-gives the core's area and wiring capacitance:
+The drawn core's own configuration holds the linearity row on the extracted core alone and the two
+couplings rows (`signoff run signoff/rdc_core.toml` in the same `.ci/run`, SIGNOFF PASS): linearity
+0.10 % at tt, 0.61 % at ss and 0.23 % at ff. That run gives the core's area and wiring capacitance:
 
 | Figure | Value |
 |---|---|
-| rdc_core.area_um2 | 23316 um² (211.3 x 110.3 um) |
-| rdc_core.wiring_fF | 1590 fF |
+| rdc_core.area_um2 | 23510 um² (213.1 x 110.3 um) |
+| rdc_core.wiring_fF | 1603 fF |
 
 Of the wiring capacitance, 954 fF lies between the plates of the capacitor array and 49 fF across
 the op-amp's Miller capacitor. It is not wiring. Magic's extraction with the kit's tech file couples
@@ -115,7 +112,7 @@ line, 0.37 fF from vdda (couplings bench). The op-amp's input pair, load and PMO
 each end in a dummy finger in their own diffusion, so every finger sees nearly the same stress.
 
 At 100 kOhm and tt the channel oscillates with a period of 3.45 us and the counter reads 110 counts
-against 110.4 expected (channel bench, same run). The summing node moves 0.33 V at tt and 0.40 V at ff
+against 110.4 expected (channel bench, same run). The summing node moves 0.34 V at tt and 0.40 V at ff
 after each reversal at 100 kOhm (sum_exc_mv of the linearity bench), most of it the Cp charge through
 Rz.
 
@@ -129,8 +126,8 @@ own input noise. Every table is taken at 10 kOhm, 100 kOhm, 1 MOhm, 10 MOhm and 
 interpolated in 1/R. The model bench (rdc/characterise.py, the decks in benches/model/) runs them,
 then the channel on the extracted core at the same five resistances, and prints the model's R·f
 error at 1 MOhm, its deviation from the transistors at each resistance after the 1 MOhm trim, and
-each term's share. In the signoff run above the model agrees within 0.011, 0.013 and 0.014 % at
-1 MOhm (tt, ss, ff), within 0.023 % from 100 kOhm to 100 MOhm and within 0.44 % at 10 kOhm. The
+each term's share. In the signoff run above the model agrees within 0.011, 0.012 and 0.014 % at
+1 MOhm (tt, ss, ff), within 0.023 % from 100 kOhm to 100 MOhm and within 0.56 % at 10 kOhm. The
 bench takes about 8.5 minutes a corner. Nothing at the summing node leaks in the kit's models, so the
 leakage figure is printed as the simulator's floor (leakage_simulator_floor_pa); the pad and its
 protection belong to the chip that integrates the channel. `make model-sweep` runs the model bench
@@ -153,9 +150,13 @@ crossings of the ranges that the corners leave out (`make crossings`): every bou
 with the lowest phase margins 62.0 degrees (op-amp) and 59.3 degrees (buffer) at slow transistors,
 low passives, -40 C and 1.62 V. The table is in Corner crossings, under doc/.
 
-In the sign-off run the spec rows took 9.3 minutes and the fault checks 4.7 minutes on 8 cores
-shared with two other simulations. Four faults are planted, each a patch that signoff applies to a
-copy:
+`.ci/run` on a clean clone, alone on the 8-core machine, took 38 minutes (21 December 2026), against
+an aim of 20. The set-up and the conversion at 1 MOhm took 5 minutes, the spec rows of
+signoff/rdc.toml 23.7 minutes and its fault checks 4.0, and signoff/rdc_core.toml 6.1. The spec rows
+use about 160 CPU minutes: the 30 mismatch samples 69 (137 s a sample), drift 23, the model bench 27,
+linearity 16. signoff starts the benches in the order of the rows, so the model bench, whose row
+follows idd, starts after 14 minutes and ends the spec part. Four faults are planted, each a patch
+that signoff applies to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -165,7 +166,7 @@ copy:
 | counter_sync_reset_low | the osc synchroniser resets to 0, so osc high at release makes a false edge | counter_bench (2 failures) |
 
 Every row of the specification is built, and both configurations end SIGNOFF PASS. The stretch row
-lin10k (8.5 % at ss against 5 %) gates nothing and is printed unmet. It and the open findings of the
+lin10k (8.7 % at ss against 5 %) gates nothing and is printed unmet. It and the open findings of the
 design are listed in `signoff/pending`, which CI prints.
 
 ## Pins
