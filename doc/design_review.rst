@@ -242,7 +242,7 @@ that of the schematic as it stands, from the runs named in the README.
        it, although the summing-node step follows the sensor current. Its R·f slope above 1 MOhm
        had the opposite sign to the extracted core's (100 MOhm: -0.08 % against +0.06 to +0.15 %).
      - Loop-opened runs and comparator ramps at 10 kOhm, 100 kOhm, 1 MOhm, 10 MOhm and 100 MOhm,
-       every table interpolated in 1/R (Ceff, a capacitance, is held above 1 MOhm, where the lead is
+       every table interpolated in 1/R (Ceff, a capacitance, is held above 1 MOhm, where Rz's lead is
        under 2 fC and the balance measures only fit residue). The model bench runs the channel on
        the extracted core at all five resistances and prints the model's deviation at each after
        the 1 MOhm trim.

@@ -319,17 +319,19 @@ input-referred noise.
 Conversion clock
 ----------------
 
-The coarse and fine passes alone cut a conversion at 1 MOhm from about 12 minutes to about 4. Three
-quarters of the remaining time steps came from the clock: a pulse source's corners are permanent
-breakpoints, after each of which ngspice cuts the step tenfold, and the clock node's capacitor made
-the truncation-error control cut it again at every edge. The clock is now XSPICE's square generator,
-whose corners are temporary breakpoints, through 50 Ohm with 1 ns edges and no capacitor on the node.
+The coarse and fine passes alone cut a conversion at 1 MOhm from 724 s to 235 s (farm-bench, one run
+each), short of the minute aimed at. Of the fine pass's 97,400 time steps, 72,600 came from the clock:
+a pulse source's corners are permanent breakpoints, after each of which ngspice cuts the step tenfold,
+and the clock node's capacitor made the truncation-error control cut it again at every edge. The
+clock is now XSPICE's square generator, whose corners are temporary breakpoints, through 50 Ohm with
+1 ns edges and no capacitor on the node. The fine pass then takes 46,100 steps and the conversion
+190 s, still about 10 steps a clock cycle.
 
 Model bench on the Rz length fault
 ----------------------------------
 
 On a copy with Rz drawn 14.4 um long, the model bench read Rz as 3.63 kOhm in every loop run and then
-stopped: at 10 kOhm the lead exceeds the loop delay so far that the model's half period is not
+stopped: at 10 kOhm Rz's lead exceeds the loop delay so far that the model's half period is not
 positive (``make fault-model``, doc/results/rz_length_model_runs.txt). The fault is now caught by
 lead_rz, a row on the integrator's lead read from the summing node in seconds.
 
