@@ -181,8 +181,8 @@ valid for longer than 2^24 clock cycles (0.52 s), as an open sensor.
 
 A shorted sensor (100 Ohm) keeps the loop oscillating, but the buffer then overdrives the summing
 node (0.53 to 1.27 V) and the periods are irregular. In 20 us at tt with the counter at nsel = 0 the
-channel gave 129 periods after the first 2 us, and the counter loaded 127 codes, 68 of 4 counts and
-59 of 5, none with ovf (``make sensor-faults``, doc/results/sensor_faults.csv). Any code well below
+channel gave 130 periods after the first 2 us, and the counter loaded 128 codes, 73 of 4 counts and
+55 of 5, none with ovf (``make sensor-faults``, doc/results/sensor_faults.csv). Any code well below
 that of 10 kOhm (11 counts at nsel = 0, 180 at nsel = 2 at tt) marks a short.
 
 Electrical characteristics
@@ -445,9 +445,9 @@ their leakage at 100 MOhm. Ceff/C, the share of C that Rz's lead acts on, is 0.9
 at tt, ss and ff, inside its bounds of (C - Cp)/C and 1.
 
 The excitation amplitude cancels from the period to first order. With va at 0.3, 0.4 and 0.5 V at
-tt, R·f at 1 MOhm reads 2.89412, 2.89501 and 2.89515 · 10^10 Ohm·Hz, within -0.031 % and +0.005 % of
+tt, R·f at 1 MOhm reads 2.89421, 2.89510 and 2.89524 · 10^10 Ohm·Hz, within -0.031 % and +0.005 % of
 its value at 0.4 V (``make va-sweep``, doc/results/va_sweep.csv). At 10 kOhm the residual loop delay
-does depend on va: R·f there stands +0.15, -1.12 and -2.37 % from its 1 MOhm value, so the trim holds
+does depend on va: R·f there stands +0.16, -1.09 and -2.34 % from its 1 MOhm value, so the trim holds
 for the va it was taken at.
 
 Counter

@@ -284,6 +284,6 @@ that of the schematic as it stands, from the runs named in the README.
        period far past the counter's full scale, so a gate ends in overflow). The shorted sensor is
        run with the counter. The model bench is run on a copy with the fault. va is swept.
      - ``make sensor-faults``, ``make fault-model``, ``make va-sweep`` (doc/results/)
-     - Built. At 100 Ohm the counter loaded 127 codes of 4 or 5 counts. On the fault the model
-       bench read Rz as 3.63 kOhm and refused 10 kOhm, its half period not positive. R·f at 1 MOhm
+     - Built. At 100 Ohm the counter loaded 128 codes of 4 or 5 counts. On the fault the model
+       bench read Rz as 3.62 kOhm and stopped, the channel at 10 kOhm giving a single rising edge. R·f at 1 MOhm
        moved -0.031 % at va = 0.3 V and +0.005 % at 0.5 V against 0.4 V.

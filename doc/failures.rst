@@ -330,9 +330,10 @@ clock is now XSPICE's square generator, whose corners are temporary breakpoints,
 Model bench on the Rz length fault
 ----------------------------------
 
-On a copy with Rz drawn 14.4 um long, the model bench read Rz as 3.63 kOhm in every loop run and then
-stopped: at 10 kOhm Rz's lead exceeds the loop delay so far that the model's half period is not
-positive (``make fault-model``, doc/results/rz_length_model_runs.txt). The fault is now caught by
+On a copy with Rz drawn 14.4 um long, the model bench read Rz as 3.62 kOhm in every loop run and then
+stopped, because the channel on transistors at 10 kOhm gave a single rising edge (``make fault-model``,
+doc/results/rz_length_model_runs.txt). On the core as drawn with the metal5 sheet, the same run had
+stopped earlier, at the model's half period for 10 kOhm, which was not positive. The fault is now caught by
 lead_rz, a row on the integrator's lead read from the summing node in seconds.
 
 Metal5 shield over the integrator
