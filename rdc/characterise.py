@@ -76,13 +76,10 @@ class BenchError(RuntimeError):
 
 
 def spice_number(text):
-    """A SPICE value with its scale suffix, as 2p or 1.5meg."""
-    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*", text.lower())
-    if not match:
-        raise BenchError(f"{text!r} is not a SPICE number")
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-             "f": 1e-15, None: 1.0}[match.group(2)]
-    return float(match.group(1)) * scale
+    try:
+        return records.spice_number(text)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def shunt_capacitance(path=SHUNT_FILE):

@@ -9,15 +9,13 @@ Magic writes no device capacitance as a C element, and it counts.
 """
 
 import argparse
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-            "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.IGNORECASE)
+from rdc import records
+
 CAPACITOR_DEVICE = re.compile(r"sky130_fd_pr__cap_", re.IGNORECASE)
 NEEDED = ("vth", "vdda", "sen_sum")
 
@@ -27,13 +25,7 @@ class NetlistError(ValueError):
 
 
 def value_of(word):
-    match = NUMBER.fullmatch(word)
-    if not match:
-        raise ValueError(word)
-    number = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1)
-    if not math.isfinite(number):
-        raise ValueError(word)
-    return number
+    return records.spice_number(word)
 
 
 def net_name(node):

@@ -19,14 +19,14 @@ from pathlib import Path
 
 import gdstk
 
+from rdc import records
+
 MET3 = (70, 20)
 MET4 = (71, 20)
 CAPM = (89, 44)
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 TECH = Path("sky130A/libs.tech/magic/sky130A.tech")
 AREA_RULE = re.compile(r"\s*defaultoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+([0-9.]+)\s*")
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnua]?)", re.IGNORECASE)
 
 # shapes of one size group may differ by this share of their overlap area
 SPREAD = 0.01
@@ -100,10 +100,10 @@ def overlaps(gds):
 
 
 def spice_value(text):
-    match = VALUE.fullmatch(text.strip())
-    if not match:
-        raise PlateError(f"{text!r} is not a capacitance")
-    return float(match.group(1)) * SUFFIX[match.group(2).lower()]
+    try:
+        return records.spice_number(text)
+    except ValueError:
+        raise PlateError(f"{text!r} is not a capacitance") from None
 
 
 def parse(netlist):

@@ -7,6 +7,7 @@ of `signoff run` or `signoff sim` (it holds spec/BENCH/RUN/run.log or command.lo
 import argparse
 import csv
 import io
+import math
 import re
 import sys
 from pathlib import Path
@@ -23,6 +24,22 @@ MEASURE_TAIL = re.compile(rf"(?:\s+\w+=\s*{NUMBER})*\s*")
 
 class RecordError(Exception):
     pass
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18, "": 1.0}
+SPICE_NUMBER = re.compile(rf"({NUMBER})(meg|[tgkmunpfa])?(?:f|ohm|hz)?", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix and an optional unit, as 2p, 3fF or 1.5meg."""
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    value = float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not finite")
+    return value
 
 
 def natural(text):
