@@ -346,3 +346,12 @@ low-passive crossing (``signoff sim benches/crossings.toml pm_ota``). A metal5 m
 still added 588 fF. The sheet was removed and metal5 is declared blocked over the integrator; the tap
 ring round the array stays. pm_ota then reads 68.5 degrees at ss and 59.5 degrees at that crossing
 with the summing node at its 100 fF budget.
+
+Rz read early from the summing node
+-----------------------------------
+
+The lead bench first solved for Rz and C from the summing node 3.5 ns after each step. With 0.75 pF
+on the summing node (the metal5 sheet, since removed) the node had not settled through the sensor
+and Rz by then, and Rz read 1074 Ohm at ff against 1166 Ohm read later, 10 % low and near the row's
+lower bound. The first reading point moved to 10.5 ns, where a 15.5 ns point reads the same to 1 Ohm
+(``signoff sim`` of the bench with the point moved, tt and ff).
