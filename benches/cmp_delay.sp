@@ -1,8 +1,8 @@
-rdc_cmp delay and offset at both thresholds, 0.2 mV/ns ramp
+rdc_cmp delay and offset at both thresholds, 0.2 mV/ns ramp, and delay at the second threshold's levels
 
 vsupply vdda 0 {vdd}
 vblock vdda_cmp 0 {vdd}
-iref vdda ib 5u
+iref vdda ib 7.5u
 
 * threshold from the divider tap, 0.7 V then 1.1 V
 vthreshold threshold 0 pwl(0 0.7 395n 0.7 400n 1.1)
@@ -43,6 +43,8 @@ let skew = max(abs(qb_rise - q_fall), abs(qb_fall - q_rise)) * 1e12
 let iq_value = -iq * 1e6
 echo "delay_fall_ns = $&delay_fall"
 echo "delay_rise_ns = $&delay_rise"
+set delay_fall_value = "$&delay_fall"
+set delay_rise_value = "$&delay_rise"
 echo "skew_ps = $&skew"
 echo "iq_ua = $&iq_value"
 
@@ -70,5 +72,24 @@ echo "offset_lo_mv = $offset_lo_value"
 echo "offset_hi_mv = $&offset_hi"
 echo "offset_diff_mv = $&offset_diff"
 echo "gain_db = $&gain"
+
+* the same ramps through 0.6 V and 1.2 V, the levels of the second threshold
+alter vthreshold_step dc=0
+alter vramp_step dc=0
+alter @vthreshold[pwl] = [ 0 0.6 395n 0.6 400n 1.2 ]
+alter @vramp[pwl] = [ 0 0.66 350n 0.59 400n 0.59 405n 1.14 755n 1.21 ]
+tran 20p 760n
+let difference = v(inp) - v(inn)
+let q_level = v(q) - 0.5 * v(vdda)
+meas tran cross_fall_g2 when difference=0 fall=1 from=100n to=390n
+meas tran q_fall_g2 when q_level=0 fall=1 from=100n to=390n
+meas tran cross_rise_g2 when difference=0 rise=1 from=500n to=760n
+meas tran q_rise_g2 when q_level=0 rise=1 from=500n to=760n
+let delay_fall_g2 = (q_fall_g2 - cross_fall_g2) * 1e9
+let delay_rise_g2 = (q_rise_g2 - cross_rise_g2) * 1e9
+let change = max(abs(delay_fall_g2 - $delay_fall_value), abs(delay_rise_g2 - $delay_rise_value))
+echo "delay_fall_g2_ns = $&delay_fall_g2"
+echo "delay_rise_g2_ns = $&delay_rise_g2"
+echo "delay_change_ns = $&change"
 .endc
 .end

@@ -1,6 +1,7 @@
-rdc stretch range, R*f at 10k against 1M
+rdc stretch range, R*f at 10k against 1M, at both thresholds
 
 .include "$ROOT/benches/channel_fixture.inc"
+.include "$ROOT/benches/gsel_drive.inc"
 
 .param rsen=1meg
 .csparam half={vdd / 2}
@@ -9,26 +10,33 @@ rdc stretch range, R*f at 10k against 1M
 set num_threads=1
 save v(osc)
 let rf = vector(2)
+let first = vector(2)
+let second = vector(2)
 let index = 0
+* two periods at the first threshold, the period in which gsel rises, one at the second
 foreach r 1e6 1e4
   alterparam rsen = $r
   reset
   let tper = 4 * $r * 8e-12
-  let tstop = 4 * tper
+  let tstop = 8 * tper
   let tmax = tper / 1000
   let tstep = tmax / 10
   * pass 1 finds the reversals, pass 2 holds the step near each to what the comparator's
-  * decision needs (rdc/period.py sets the step and the windows)
+  * decision needs and ends after the period at the second threshold (rdc/period.py)
   alter @vmark[pwl] = [ 0 0 $&tstop 0 ]
   tran $&tstep $&tstop 0 $&tmax
   wrdata coarse v(osc)
-  set made = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance $r --stop $&tstop --out marks.raw`
+  set fine_stop = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance $r --stop $&tstop --out marks.raw --through-rise 4`
   load marks.raw
   alter @vmark[pwl] = marks
-  tran $&tstep $&tstop 0 $&tmax
+  tran $&tstep $fine_stop 0 $&tmax
   wrdata fine v(osc)
   set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse` )
   let rf[index] = $r / $cycle[2]
+  let first[index] = $cycle[2]
+  let after = $cycle[1] + $cycle[2] + tper / 20
+  set later = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --after $&after` )
+  let second[index] = $later[2]
   let index = index + 1
 end
 let dev = 100 * (rf[1] / rf[0] - 1)
@@ -37,5 +45,11 @@ echo "rf_1meg = $&rf_1meg"
 let dev_abs = abs(dev)
 echo "dev_10k_signed_pct = $&dev"
 echo "dev_10k_pct = $&dev_abs"
+
+* both thresholds: R over T(G2) - T(G1) against its 1 MOhm value
+let dual = 100 * ((1e4 / (second[1] - first[1])) / (1e6 / (second[0] - first[0])) - 1)
+let dual_abs = abs(dual)
+echo "dual_dev_10k_signed_pct = $&dual"
+echo "dual_dev_10k_pct = $&dual_abs"
 .endc
 .end

@@ -29,7 +29,7 @@ xrsense_100k sen_exc_100k sum_100k 0 sky130_fd_pr__res_high_po w=1 l=307 $ 100k
 xcsense_100k sum_100k sen_exc_100k sky130_fd_pr__cap_mim_m3_1 w=40 l=25 $ 2 pF shunt
 cwire_sum_100k sum_100k 0 30f
 xcint_100k sum_100k cbot_100k sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
-xrz_100k out_100k cbot_100k 0 sky130_fd_pr__res_high_po w=1.41 l=4.44
+xrz_100k out_100k cbot_100k 0 sky130_fd_pr__res_high_po w=1.41 l=4.51
 shold_100k cbot_100k sum_100k hold 0 hold_switch
 * comparator input, to be replaced by the rdc_cmp instance
 ccmp_100k out_100k 0 30f
@@ -42,7 +42,7 @@ xrsense_10k sen_exc_10k sum_10k 0 sky130_fd_pr__res_high_po w=1 l=29.8 $ 10k
 xcsense_10k sum_10k sen_exc_10k sky130_fd_pr__cap_mim_m3_1 w=40 l=25 $ 2 pF shunt
 cwire_sum_10k sum_10k 0 30f
 xcint_10k sum_10k cbot_10k sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
-xrz_10k out_10k cbot_10k 0 sky130_fd_pr__res_high_po w=1.41 l=4.44
+xrz_10k out_10k cbot_10k 0 sky130_fd_pr__res_high_po w=1.41 l=4.51
 shold_10k cbot_10k sum_10k hold 0 hold_switch
 * comparator input, to be replaced by the rdc_cmp instance
 ccmp_10k out_10k 0 30f

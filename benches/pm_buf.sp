@@ -1,4 +1,4 @@
-rdc_buf loop gain at both excitation levels with the sensor at 10k, 100k and 100M
+rdc_buf loop gain at both excitation levels with the sensor at 10k, 100k and 100M, shunted by 2p, 0.5p and 4p
 
 .param rsen=100k
 .include "$ROOT/benches/sensor_shunt.inc"
@@ -42,6 +42,12 @@ iinj_lo 0 fb_lo dc 0 ac 0
 set num_threads=1
 save v(out_hi) v(fb_hi) i(vinj_hi) v(out_lo) v(fb_lo) i(vinj_lo)
 
+* the specification's 2 pF shunt sets pm_deg, and 0.5 pF and 4 pF, which the two-threshold mode
+* invites, set pm_cp_deg
+set sep = "_"
+let shunt_index = 0
+foreach c 2p 500f 4p
+alterparam sensor_shunt = $c
 foreach r 10k 100k 100meg
   alterparam rsen = $r
   reset
@@ -80,12 +86,21 @@ foreach r 10k 100k 100meg
   let pm_lo = 180 + phase_ugf_lo
   let ugf_hi_mhz = ugf_hi / 1e6
   let ugf_lo_mhz = ugf_lo / 1e6
-  echo "pm_deg = $&pm_hi"
-  echo "pm_deg = $&pm_lo"
-  echo "pm_hi_deg_$r = $&pm_hi"
-  echo "pm_lo_deg_$r = $&pm_lo"
-  echo "ugf_hi_mhz_$r = $&ugf_hi_mhz"
-  echo "ugf_lo_mhz_$r = $&ugf_lo_mhz"
+  if shunt_index = 0
+    echo "pm_deg = $&pm_hi"
+    echo "pm_deg = $&pm_lo"
+    echo "pm_hi_deg_$r = $&pm_hi"
+    echo "pm_lo_deg_$r = $&pm_lo"
+    echo "ugf_hi_mhz_$r = $&ugf_hi_mhz"
+    echo "ugf_lo_mhz_$r = $&ugf_lo_mhz"
+  else
+    echo "pm_cp_deg = $&pm_hi"
+    echo "pm_cp_deg = $&pm_lo"
+    echo "pm_hi_deg_$c$sep$r = $&pm_hi"
+    echo "pm_lo_deg_$c$sep$r = $&pm_lo"
+  end
+end
+let shunt_index = shunt_index + 1
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-rdc_ota loop gain in the integrator with the sensor at 10k, 100k and 100M, double injection at inn
+rdc_ota loop gain in the integrator with the sensor at 10k, 100k and 100M, shunted by 2p, 0.5p and 4p, double injection at inn
 
 .param rsen=100k
 
@@ -24,7 +24,7 @@ cwire_sum sen_sum 0 100f $ the summing node's wiring budget, held by the row sen
 
 * integrating capacitor and rz
 xcint sen_sum cbot sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
-xrz out cbot 0 sky130_fd_pr__res_high_po w=1.41 l=4.44
+xrz out cbot 0 sky130_fd_pr__res_high_po w=1.41 l=4.51
 * the inductor holds the operating point, since the capacitor is open at dc
 lhold cbot sen_sum 1G
 
@@ -45,6 +45,12 @@ iinj 0 sen_sum dc 0 ac 0
 set num_threads=1
 save v(inn) v(sen_sum) v(out) i(vprobe)
 
+* the specification's 2 pF shunt sets pm_deg, and 0.5 pF and 4 pF, which the two-threshold mode
+* invites, set pm_cp_deg
+set sep = "_"
+let shunt_index = 0
+foreach c 2p 500f 4p
+alterparam sensor_shunt = $c
 foreach r 10k 100k 100meg
   alterparam rsen = $r
   reset
@@ -75,9 +81,17 @@ foreach r 10k 100k 100meg
   meas ac phase_ugf find loop_deg at=ugf
   let pm = 180 + phase_ugf
   let ugf_mhz = ugf / 1e6
-  echo "pm_deg = $&pm"
-  echo "pm_deg_$r = $&pm"
-  echo "ugf_mhz_$r = $&ugf_mhz"
+  if shunt_index = 0
+    echo "pm_deg = $&pm"
+    echo "pm_deg_$r = $&pm"
+    echo "ugf_mhz_$r = $&ugf_mhz"
+  else
+    echo "pm_cp_deg = $&pm"
+    echo "pm_deg_$c$sep$r = $&pm"
+    echo "ugf_mhz_$c$sep$r = $&ugf_mhz"
+  end
+end
+let shunt_index = shunt_index + 1
 end
 .endc
 .end

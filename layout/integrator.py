@@ -4,7 +4,7 @@ from layout import draw as paint
 from layout.rdc_ota import PORT, RAIL, contact, moved, port_box, tap_row
 
 DEVICES = {
-    "rz": ("sky130_fd_pr__res_high_po_1p41", {"l": 4.44, "guard": 1}),
+    "rz": ("sky130_fd_pr__res_high_po_1p41", {"l": 4.51, "guard": 1}),
     "unit": ("sky130_fd_pr__cap_mim_m3_1", {"w": 25, "l": 25}),
 }
 

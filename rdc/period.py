@@ -147,6 +147,16 @@ def marks(found, reach, step, stop):
     return pairs
 
 
+def rise_stop(found, count, after, reach):
+    """End of a pass that must take in the given number of rising edges after a time, plus reach."""
+    if count < 1:
+        raise ValueError("the count of rising edges must be at least one")
+    rises = [time for time, edge in found if edge == "rise" and time > after]
+    if len(rises) < count:
+        raise WaveformError(f"{len(rises)} rising edges after {after:.6e} s; the pass needs {count}")
+    return rises[count - 1] + reach
+
+
 def write_raw(path, name, values):
     """One vector in ngspice's ASCII raw format, for the deck's load command."""
     lines = ["Title: " + name, "Date: none", "Plotname: " + name, "Flags: real", "No. Variables: 1",
@@ -354,6 +364,8 @@ def main(argv=None):
     window.add_argument("--resistance", type=float, required=True, help="sensor, ohm; sets the fine step")
     window.add_argument("--stop", type=float, required=True, help="end of the transient, s")
     window.add_argument("--out", type=Path, required=True, help="raw file that holds the vector marks")
+    window.add_argument("--through-rise", type=int, help="end the marks a reach after this rising edge, counted "
+                                                         "from a twentieth of the period, and print that time")
 
     single = commands.add_parser("cycle", help="one period, refusing runts and unresolved reversals")
     single.add_argument("--after", type=float, help="edges before this time are left out, s (default a "
@@ -407,10 +419,14 @@ def main(argv=None):
             for edge in ("rise", "fall"):
                 print(f"{args.name}_{edge} = {period(times, values, args.level, edge, args.skip):.9e}")
         elif args.command == "marks":
-            pairs = marks(reversals(times, values, args.level), REACH * args.period,
-                          fine_step(args.resistance), args.stop)
+            args.out.unlink(missing_ok=True)
+            found = reversals(times, values, args.level)
+            stop = args.stop
+            if args.through_rise is not None:
+                stop = min(stop, rise_stop(found, args.through_rise, SETTLE * args.period, REACH * args.period))
+            pairs = marks(found, REACH * args.period, fine_step(args.resistance), stop)
             write_raw(args.out, "marks", pairs)
-            print(f"{len(pairs) // 2} breakpoints")
+            print(f"{stop:.12e}" if args.through_rise is not None else f"{len(pairs) // 2} breakpoints")
         else:
             after = SETTLE * args.period if args.after is None else args.after
             checked = min(after, SETTLE * args.period)
@@ -421,7 +437,7 @@ def main(argv=None):
                 refuse_unresolved(found, reference, checked, REACH * args.period)
             start, length = cycle(found, after, args.first_rise)
             print(f"{start:.12e} {length:.12e}")
-    except WaveformError as error:
+    except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

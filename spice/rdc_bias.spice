@@ -13,7 +13,7 @@ xreference gate_p gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 a
 * outputs
 xota ib_ota gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xreference
 xbuf ib_buf gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xreference
-xcmp ib_cmp gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xreference
+xcmp ib_cmp gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 times xreference, 7.5 uA, for the comparator's delay at ss
 
 * start-up
 xpullup start vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, about 0.2 uA, always overpowered by xsense once biased

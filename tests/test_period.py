@@ -306,3 +306,28 @@ def test_command_line_cycle_refuses_a_reversal_outside_every_window(tmp_path):
     done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", WAVE, "--after", 2.5 * PERIOD,
                "--first-rise")
     assert done.returncode == 0
+
+
+def test_rise_stop_counts_rises_after_the_time():
+    found = [(1e-6, "fall"), (2e-6, "rise"), (3e-6, "fall"), (4e-6, "rise"), (5e-6, "fall"), (6e-6, "rise")]
+    assert period.rise_stop(found, 1, 0.0, 1e-8) == pytest.approx(2e-6 + 1e-8)
+    assert period.rise_stop(found, 2, 2.5e-6, 1e-8) == pytest.approx(6e-6 + 1e-8)
+    with pytest.raises(period.WaveformError):
+        period.rise_stop(found, 3, 2.5e-6, 1e-8)
+    with pytest.raises(ValueError):
+        period.rise_stop(found, 0, 0.0, 1e-8)
+
+
+def test_command_line_marks_through_a_rise(tmp_path):
+    raw = tmp_path / "marks.raw"
+    # rises at 0.5 us and 3.7 us follow a twentieth of the period; the second plus 32 ns ends the marks
+    done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
+               "--out", raw, "--through-rise", 2)
+    assert done.returncode == 0
+    assert float(done.stdout) == pytest.approx(3.7e-6 + 32e-9, rel=1e-4)
+    numbers = [float(line.split()[1]) for line in raw.read_text().splitlines()[9:]]
+    assert max(numbers) == pytest.approx(3.7e-6 + 32e-9, rel=1e-4)
+
+    done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
+               "--out", raw, "--through-rise", 9)
+    assert done.returncode != 0 and not raw.exists()
