@@ -18,7 +18,7 @@ vqb qb_s 0 pulse({vdd} 0 1.6u 1n 1n 1.599u 3.2u)
 rq q_s q 1k
 rqb qb_s qb 1k
 
-xsw vdda 0 vcm vhi vlo q qb vexr vth rdc_sw
+xsw vdda 0 vcm vhi vlo q qb 0 vexr vth rdc_sw
 cth vth 0 30f
 
 xbuf supply 0 vexr out out q qb ib rdc_buf

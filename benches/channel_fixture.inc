@@ -16,7 +16,11 @@ rcm vcm_s vcm 100 $ reference source impedance
 rhi vhi_s vhi 100
 rlo vlo_s vlo 100
 
-xdut vdda 0 vcm vhi vlo sen_exc sen_sum osc rdc_channel
+xdut vdda 0 vcm vhi vlo sen_exc sen_sum osc gsel rdc_channel
+
+* first threshold
+vgsel gsel_s 0 0
+rgsel gsel_s gsel 1k $ logic driver
 
 * sensor
 rsensor sen_exc sen_sum {rsen}

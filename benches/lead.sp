@@ -17,7 +17,7 @@ rcm vcm_s vcm 100 $ reference source impedance
 rhi vhi_s vhi 100
 rlo vlo_s vlo 100
 
-xcore vdda 0 vcm vhi vlo sen_sum vexr q qb osc ib_ota ib_cmp rdc_core
+xcore vdda 0 vcm vhi vlo sen_sum vexr q qb osc ib_ota ib_cmp 0 rdc_core
 xbias vdda 0 ib_ota ib_buf ib_cmp rdc_bias
 
 * loads of the channel, and the buffer's bias diode on its mirror output

@@ -15,7 +15,7 @@ rcm vcm_s vcm 100 $ reference source impedance
 rhi vhi_s vhi 100
 rlo vlo_s vlo 100
 
-xdut vdda 0 vcm vhi vlo sen_exc sen_sum osc rdc_channel
+xdut vdda 0 vcm vhi vlo sen_exc sen_sum osc 0 rdc_channel
 
 rsensor sen_exc sen_sum {rsen}
 .include "$ROOT/benches/sensor_shunt.inc"

@@ -435,7 +435,7 @@ def divider(folder):
     header.write_text(mismatch_header(os.environ["SIGNOFF_HEADER"], DIVIDER_SEED))
     copies, prints = [], []
     for index in range(DIVIDER_COPIES):
-        copies.append(f"xsw{index} vdda 0 vcm vhi vlo q qb vexr{index} vth{index} rdc_sw")
+        copies.append(f"xsw{index} vdda 0 vcm vhi vlo q qb gsel vexr{index} vth{index} rdc_sw")
         prints += [f"let tap_hi_{index} = v(xsw{index}.tap_hi)", f"let tap_lo_{index} = v(xsw{index}.tap_lo)",
                    f"print tap_hi_{index} tap_lo_{index}"]
     deck = compose("divider.sp", "divider", folder, MISMATCH_HEADER=header, COPIES="\n".join(copies),

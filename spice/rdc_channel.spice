@@ -1,8 +1,8 @@
 * resistance-to-digital channel: core, excitation buffer and bias
 
-.subckt rdc_channel vdda vssa vcm vhi vlo sen_exc sen_sum osc
+.subckt rdc_channel vdda vssa vcm vhi vlo sen_exc sen_sum osc gsel
 
-xcore vdda vssa vcm vhi vlo sen_sum vexr q qb osc ib_ota ib_cmp rdc_core
+xcore vdda vssa vcm vhi vlo sen_sum vexr q qb osc ib_ota ib_cmp gsel rdc_core
 xbuf vdda vssa vexr sen_exc sen_exc q qb ib_buf rdc_buf
 xbias vdda vssa ib_ota ib_buf ib_cmp rdc_bias
 

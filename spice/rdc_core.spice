@@ -1,6 +1,6 @@
 * integrator, comparator and switches: the drawn core
 
-.subckt rdc_core vdda vssa vcm vhi vlo sen_sum vexr q qb osc ib_ota ib_cmp
+.subckt rdc_core vdda vssa vcm vhi vlo sen_sum vexr q qb osc ib_ota ib_cmp gsel
 
 * integrator
 xota vdda vssa vcm sen_sum vout ib_ota rdc_ota
@@ -9,6 +9,6 @@ xcint sen_sum cbot sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 $ 16 units of 1.25 
 
 * comparator and switches
 xcmp vdda vssa vout vth q qb osc ib_cmp rdc_cmp
-xsw vdda vssa vcm vhi vlo q qb vexr vth rdc_sw
+xsw vdda vssa vcm vhi vlo q qb gsel vexr vth rdc_sw
 
 .ends rdc_core

@@ -375,7 +375,7 @@ def test_divider_run_writes_a_mismatch_header_and_reads_each_copy(fake_runs, mon
     assert [value for pair in ratios for value in pair] == pytest.approx([0.5, 0.5, 0.505, 0.5, 0.5, 0.505])
     assert ".param MC_MM_SWITCH=1" in (folder / "header_mismatch.spice").read_text()
     deck = (folder / "divider.sp").read_text()
-    assert "xsw2 vdda 0 vcm vhi vlo q qb vexr2 vth2 rdc_sw" in deck and "header_mismatch.spice" in deck
+    assert "xsw2 vdda 0 vcm vhi vlo q qb gsel vexr2 vth2 rdc_sw" in deck and "header_mismatch.spice" in deck
 
 
 def test_parameters_hold_ceff_from_the_runs_up_to_one_megohm(monkeypatch):

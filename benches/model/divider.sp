@@ -10,6 +10,7 @@ vhigh vhi 0 {vcm + va}
 vlow vlo 0 {vcm - va}
 vq q 0 {vdd}
 vqb qb 0 0
+vgsel gsel 0 0
 
 * copies of the switch block, each with draws of its own
 @COPIES@

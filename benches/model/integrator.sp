@@ -10,7 +10,7 @@ csensor sen_exc sen_sum {sensor_shunt}
 .csparam thalf={thalf}
 
 * the excitation is forced; the core's comparator loads vout and stays put
-xcore vdda 0 vcm hi_core lo_core sen_sum vexr_core q_core qb_core osc ib_ota ib_cmp rdc_core
+xcore vdda 0 vcm hi_core lo_core sen_sum vexr_core q_core qb_core osc ib_ota ib_cmp 0 rdc_core
 xbuf vdda 0 vexr sen_exc sen_exc q qb ib_buf rdc_buf
 xbias vdda 0 ib_ota ib_buf ib_cmp rdc_bias
 
@@ -39,7 +39,7 @@ vlo_forced lo_f_s 0 {vcm - va}
 rcm_forced cm_f_s cm_f 100
 rhi_forced hi_f_s hi_f 100
 rlo_forced lo_f_s lo_f 100
-xsw vdda 0 cm_f hi_f lo_f q qb vexr vth_forced rdc_sw
+xsw vdda 0 cm_f hi_f lo_f q qb 0 vexr vth_forced rdc_sw
 cth_forced vth_forced 0 30f
 
 * q and qb come from a comparator of their own, so that their edges and skew are the channel's.

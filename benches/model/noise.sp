@@ -8,7 +8,7 @@ csensor sen_exc sen_sum {sensor_shunt}
 
 .param rsen=1e15 quiet=1
 
-xcore vdda 0 vcm vhi vlo sen_sum vexr_core q_core qb_core osc ib_ota ib_cmp rdc_core
+xcore vdda 0 vcm vhi vlo sen_sum vexr_core q_core qb_core osc ib_ota ib_cmp 0 rdc_core
 xbias vdda 0 ib_ota ib_buf ib_cmp rdc_bias
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvexr_core vexr_core 0 20f
@@ -24,7 +24,7 @@ rsensor sen_exc sen_sum {rsen} noisy={1 - quiet}
 * loop as it runs between reversals
 lhold xcore.vout sen_sum 1g
 
-* a lone poly resistor of a divider unit's size, against 4kTR
+* a lone 51k poly resistor, against 4kTR
 vcheck check_in 0 0 ac 1
 xcheck check_in check 0 sky130_fd_pr__res_high_po w=0.35 l=50
 ccheck check 0 1p

@@ -6,7 +6,7 @@ rdc model: divider taps and excitation levels of rdc_sw at both states
 
 vq q 0 {vdd}
 vqb qb 0 0
-xsw vdda 0 vcm vhi vlo q qb vexr vth rdc_sw
+xsw vdda 0 vcm vhi vlo q qb 0 vexr vth rdc_sw
 .csparam supply={vdd}
 
 .control

@@ -4,7 +4,7 @@ C0 inn vssa 100f
 C1 vth vdda 100f
 .ends rdc_ota
 
-.subckt rdc_core vdda vssa vcm vhi vlo sen_sum vexr q qb osc ib_ota ib_cmp
+.subckt rdc_core vdda vssa vcm vhi vlo sen_sum vexr q qb osc ib_ota ib_cmp gsel
 X0 sen_sum cbot sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 X1 sen_sum cbot sky130_fd_pr__cap_mim_m3_1
 + l=25 w=25
