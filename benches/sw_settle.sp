@@ -1,4 +1,4 @@
-rdc_sw settling of the threshold and excitation after a reversal
+rdc_sw settling of the threshold and excitation after a reversal, at both thresholds
 
 vdda vdda 0 {vdd}
 vcmsrc vcm_s 0 {vcm}
@@ -14,25 +14,37 @@ vqb qb_s 0 pulse({vdd} 0 200n 1n 1n 499n 1u)
 rq q_s q 1k
 rqb qb_s qb 1k
 
-xsw vdda 0 vcm vhi vlo q qb vexr vth rdc_sw
+* threshold choice, low for G1 in the first run and high for G2 in the second
+vgsel gsel_s 0 0
+rgsel gsel_s gsel 1k $ logic driver
+
+xsw vdda 0 vcm vhi vlo q qb gsel vexr vth rdc_sw
 
 * next stages: comparator input and buffer input, estimated with wiring
 cth vth 0 30f
 cexr vexr 0 50f
 
+.csparam supply={vdd}
+
 .control
-tran 0.1n 1.2u
-meas tran vth_hi_end find v(vth) at=690n
-meas tran vth_hi_100 find v(vth) at=300n
-meas tran vth_lo_end find v(vth) at=1190n
-meas tran vth_lo_100 find v(vth) at=800n
-meas tran vexr_hi find v(vexr) at=690n
-meas tran vexr_lo find v(vexr) at=1190n
-let settle_hi = abs(vth_hi_100 - vth_hi_end) * 1000
-let settle_lo = abs(vth_lo_100 - vth_lo_end) * 1000
-echo "tap_settle_mv = $&settle_hi"
-echo "tap_settle_mv = $&settle_lo"
-let g_lo = (vth_hi_end - vcm) / (vexr_hi - vcm)
-print g_lo
+set num_threads=1
+save v(vth) v(vexr) v(vcm)
+foreach level 0 $&supply
+  alter vgsel dc=$level
+  tran 0.1n 1.2u
+  meas tran vth_hi_end find v(vth) at=690n
+  meas tran vth_hi_100 find v(vth) at=300n
+  meas tran vth_lo_end find v(vth) at=1190n
+  meas tran vth_lo_100 find v(vth) at=800n
+  meas tran vexr_hi find v(vexr) at=690n
+  meas tran vexr_lo find v(vexr) at=1190n
+  meas tran vcm_end find v(vcm) at=690n
+  let settle_hi = abs(vth_hi_100 - vth_hi_end) * 1000
+  let settle_lo = abs(vth_lo_100 - vth_lo_end) * 1000
+  let g_lo = (vth_hi_end - vcm_end) / (vexr_hi - vcm_end)
+  echo "tap_settle_mv = $&settle_hi"
+  echo "tap_settle_mv = $&settle_lo"
+  echo "g_lo = $&g_lo"
+end
 .endc
 .end
