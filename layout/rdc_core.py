@@ -5,7 +5,7 @@ import gdstk
 from layout import draw as paint
 from layout import integrator, rdc_cmp, rdc_ota, rdc_sw
 
-PORTS = ["vdda", "vssa", "vcm", "vhi", "vlo", "sen_sum", "vexr", "q", "qb", "osc", "ib_ota", "ib_cmp"]
+PORTS = ["vdda", "vssa", "vcm", "vhi", "vlo", "sen_sum", "vexr", "q", "qb", "osc", "ib_ota", "ib_cmp", "gsel"]
 BLOCKS = {"sw": rdc_sw, "cmp": rdc_cmp, "ota": rdc_ota, "integrator": integrator}
 GAPS = {"sw": 2.0, "cmp": 2.0, "ota": 0.0, "integrator": 0.0}
 
@@ -19,6 +19,9 @@ WIRE = 0.3
 WIDE = 0.5
 RISER = 1.0
 PORT = 0.5
+
+# the switches' dividers reach over the comparator and clear its top by this much
+OVERHANG_CLEAR = 1.0
 
 # vdda via stacks measured from each block's right edge: right of the comparator's inn wire and of the op-amp's capacitor
 RAIL_VIA = {"sw": 7.0, "cmp": 2.0, "ota": 5.0}
@@ -64,13 +67,14 @@ def draw(folder):
     body = gdstk.Cell("rdc_core_body")
     ports = {}
 
-    # blocks in one row
+    # blocks in one row, abutting at the ends of their vssa rails
     pins = {}
     edges = {}
     x = LEFT
     for name, module in BLOCKS.items():
         cell, block_ports = module.draw(folder / module.__name__.split(".")[-1])
-        (_, _), (width, height) = cell.bounding_box()
+        (_, _), (_, height) = cell.bounding_box()
+        width = block_ports["vssa"][1][2]
         body.add(gdstk.Reference(cell, (x, ROW_Y)))
         pins[name] = {pin: (layer, moved(box, x, ROW_Y)) for pin, (layer, box) in block_ports.items()}
         edges[name] = (x, x + width, ROW_Y + height)
@@ -79,10 +83,19 @@ def draw(folder):
             ports["sen_sum"] = ("met4", moved(top_bus, x, ROW_Y))
         if name == "ota":
             capacitor = moved(plate(cell), x, ROW_Y)
+        if name == "sw":
+            switches = cell
         x += width + GAPS[name]
 
     def pin(block, name):
         return pins[block][name][1]
+
+    # the dividers reach over the comparator, above its top
+    over = [polygon.bounding_box()[0][1] + ROW_Y for polygon in switches.get_polygons()
+            if polygon.bounding_box()[1][0] + edges["sw"][0] > edges["cmp"][0]]
+    if over and min(over) < edges["cmp"][2] + OVERHANG_CLEAR:
+        raise ValueError(f"the switches reach over the comparator at y {min(over):.2f}, "
+                         f"within {OVERHANG_CLEAR} um of its top at {edges['cmp'][2]:.2f}")
 
     # vssa
     rail = paint.rect(body, "met1", 0, pin("sw", "vssa")[1], LEFT, pin("sw", "vssa")[3])
@@ -148,8 +161,9 @@ def draw(folder):
     contact(body, x, inp[1], "met2", "met3")
     paint.wire(body, "met3", [(x, inp[1]), (capacitor[0] + WIDE, inp[1])], WIDE)
 
-    # bias and osc straight down
-    for name, block, block_pin in (("osc", "cmp", "osc"), ("ib_cmp", "cmp", "ib"), ("ib_ota", "ota", "ib")):
+    # bias, osc and gsel straight down
+    for name, block, block_pin in (("osc", "cmp", "osc"), ("ib_cmp", "cmp", "ib"), ("ib_ota", "ota", "ib"),
+                                   ("gsel", "sw", "gsel")):
         x0, _, x1, y1 = pin(block, block_pin)
         paint.rect(body, "met2", x0, 0, x1, y1)
         ports[name] = ("met2", (x0, 0, x1, PORT))

@@ -2,32 +2,71 @@ import gdstk
 
 from layout.draw import magic_devices, name_of, rect, shapes, via, write_block
 
-RESISTOR = ("sky130_fd_pr__res_high_po_0p35", {"l": 25, "nx": 10, "guard": 1})
+RESISTOR = ("sky130_fd_pr__res_high_po_0p69", {"l": 25, "nx": 18, "guard": 1})
 NMOS_VEXR = ("sky130_fd_pr__nfet_01v8_lvt", {"w": 2, "l": 0.15, "nf": 1, "guard": 1, "topc": 0, "botc": 1})
 NMOS_VTH = ("sky130_fd_pr__nfet_01v8_lvt", {"w": 0.42, "l": 0.15, "nf": 1, "guard": 1, "topc": 0, "botc": 1})
 PMOS_VEXR = ("sky130_fd_pr__pfet_01v8_lvt", {"w": 2, "l": 0.35, "nf": 2, "guard": 1, "topc": 0, "botc": 1})
 PMOS_VTH = ("sky130_fd_pr__pfet_01v8_lvt", {"w": 0.42, "l": 0.35, "nf": 2, "guard": 1, "topc": 0, "botc": 1})
+PMOS_GSEL = ("sky130_fd_pr__pfet_01v8_lvt", {"w": 0.42, "l": 0.35, "nf": 1, "guard": 1, "topc": 0, "botc": 1})
 
-PORTS = ["vdda", "vssa", "vcm", "vhi", "vlo", "q", "qb", "vexr", "vth"]
+PORTS = ["vdda", "vssa", "vcm", "vhi", "vlo", "q", "qb", "gsel", "vexr", "vth"]
 
-# halves of the four units mirrored about the row centre (A1 B1 C1 D1 D2 C2 B2 A2), so every unit has its centroid there
-BODIES = [None, "xrh1", "xrh2", "xrl1", "xrl2", "xrl2", "xrl1", "xrh2", "xrh1", None]
-UNIT_ENDS = {"xrh1": ("vcm", "tap_hi"), "xrh2": ("tap_hi", "vhi"), "xrl1": ("vcm", "tap_lo"), "xrl2": ("tap_lo", "vlo")}
+# halves from the outside in, with the nets at the ends of their left and right bodies; each half's two
+# bodies are mirrored about the row centre, so that every half has its centroid there
+HALVES = [
+    ("xrh1", "vcm", "quarter_hi"),
+    ("xrl1", "vcm", "quarter_lo"),
+    ("xrh4", "vhi", "tap_hi2"),
+    ("xrl4", "vlo", "tap_lo2"),
+    ("xrh3", "tap_hi2", "tap_hi"),
+    ("xrl3", "tap_lo2", "tap_lo"),
+    ("xrh2", "tap_hi", "quarter_hi"),
+    ("xrl2", "tap_lo", "quarter_lo"),
+]
+BODIES = [None] + [half for half, _, _ in HALVES] + [half for half, _, _ in reversed(HALVES)] + [None]
 
 # switch row from left to right: device, source and drain nets, gate nets
 SWITCHES = [
     (PMOS_VEXR, ["vhi", "vexr", "vlo"], ["qb", "q"]),
     (NMOS_VEXR, ["vhi", "vexr"], ["q"]),
     (NMOS_VEXR, ["vexr", "vlo"], ["qb"]),
-    (NMOS_VTH, ["tap_lo", "vth"], ["q"]),
-    (NMOS_VTH, ["vth", "tap_hi"], ["qb"]),
-    (PMOS_VTH, ["tap_lo", "vth", "tap_hi"], ["qb", "q"]),
+    (NMOS_VTH, ["level_lo", "vth"], ["q"]),
+    (NMOS_VTH, ["vth", "level_hi"], ["qb"]),
+    (PMOS_VTH, ["level_lo", "vth", "level_hi"], ["qb", "q"]),
 ]
 
-# met2 track levels, counted upward, over the switches and under the dividers
-SWITCH_LEVEL = {"vexr": 0, "vth": 0, "vhi": 1, "tap_lo": 1, "vlo": 2, "tap_hi": 2}
-DIVIDER_LEVEL = {"vcm": 0, "tap_lo": 0, "vlo": 1, "vhi": 2, "tap_hi": 3}
+# the gsel row above it, each device over the switch of the same outline
+LEVELS = [
+    (PMOS_VTH, ["tap_lo", "level_lo", "tap_lo2"], ["gsel", "gselb"]),
+    (NMOS_VTH, ["tap_lo", "level_lo"], ["gselb"]),
+    (NMOS_VTH, ["level_lo", "tap_lo2"], ["gsel"]),
+    (NMOS_VTH, ["tap_hi", "level_hi"], ["gselb"]),
+    (NMOS_VTH, ["level_hi", "tap_hi2"], ["gsel"]),
+    (PMOS_VTH, ["tap_hi", "level_hi", "tap_hi2"], ["gsel", "gselb"]),
+]
+
+# the gselb inverter between the rows, over the switch row's first two devices; the strip on a
+# supply is its source, tied to its own ring
+INVERTER = [
+    (PMOS_GSEL, ["vdda", "gselb"], ["gsel"]),
+    (NMOS_VTH, ["gselb", "vssa"], ["gsel"]),
+]
+
+# met2 track levels, counted upward, over each row and under the dividers
+SWITCH_LEVEL = {"vexr": 0, "vth": 0, "vhi": 1, "level_lo": 1, "vlo": 2, "level_hi": 2}
+GSEL_LEVEL = {"level_lo": 0, "level_hi": 0, "tap_lo": 1, "tap_hi": 1, "tap_lo2": 2, "tap_hi2": 2}
+DIVIDER_LEVEL = {"vcm": 0, "quarter_lo": 0, "vhi": 1, "tap_hi2": 1, "vlo": 2, "quarter_hi": 2, "tap_lo2": 3,
+                 "tap_lo": 4, "tap_hi": 5}
 LEFT_PORTS = ["vexr", "vlo", "vhi", "vcm"]
+
+# met3 risers: the references from the switch row up to the divider tracks and ports, gsel from the
+# bottom edge up to the gate tracks, and each threshold level from the gsel row down to the switch row;
+# gselb joins its two tracks on met1
+RISER_X = {"vhi": 1.035, "vexr": 1.735, "vlo": 2.435, "gsel": 3.135, "gselb": 2.8, "level_lo": 7.0,
+           "level_hi": 11.3}
+
+# the dividers reach over the comparator beside the switches, so their tracks start above its 19.3 um
+DIVIDER_FLOOR = 20.5
 
 PITCH = 0.5
 TRACK = 0.3
@@ -39,10 +78,13 @@ PORT_CLEAR = 1.6
 PORT_PITCH = 2.0
 MARGIN = 0.2
 NWELL_TO_TAP = 0.34
+NWELL_SPACE = 1.27
 PSDM_GAP = 0.38
 BAND_GAP = 0.8
 HEAD_CLEAR = 0.5
 DUMMY_CLEAR = 0.7
+RING_CLEAR = 0.35
+GSEL_PIN_Y = 0.4
 
 
 def moved(box, x, y):
@@ -103,25 +145,31 @@ def tracks(cell, points, levels, reach=()):
         via(cell, x, levels[net], "met1", "met2")
 
 
-def draw(folder):
-    specs = {name_of(*spec): spec for spec in [RESISTOR] + [switch[0] for switch in SWITCHES]}
-    cells = magic_devices(specs, folder)
-    body = gdstk.Cell("rdc_sw_body")
+def riser(cell, x, y0, y1):
+    rect(cell, "met3", x - TRACK / 2, min(y0, y1), x + TRACK / 2, max(y0, y1))
 
-    # switch row, with the q track passing under the bottom sides of its rings
-    qb_y = RAIL + 0.4
-    q_y = qb_y + PORT_CLEAR
-    row_y = q_y - 0.3
-    row = []
-    shared = []
+
+def arrange(cells, devices):
+    """Left edges of a row's devices, the indices whose right ring side the next device shares, and the row's width."""
+    edges, shared = [], []
     x = MARGIN
-    for index, (spec, nets, gates) in enumerate(SWITCHES):
+    for index, (spec, _, _) in enumerate(devices):
         cell = cells[name_of(*spec)]
         if index:
-            previous = cells[name_of(*SWITCHES[index - 1][0])]
+            previous = cells[name_of(*devices[index - 1][0])]
             x += gap(previous, cell)
             if previous is cell:
                 shared.append(index - 1)
+        edges.append(x)
+        x += outline(cell)[2] - outline(cell)[0]
+    return edges, shared, x + MARGIN
+
+
+def place(body, cells, devices, edges, row_y):
+    """Devices with their bottom edges on row_y, and their strips, gate pads and rings in the block's coordinates."""
+    row = []
+    for x, (spec, nets, gates) in zip(edges, devices):
+        cell = cells[name_of(*spec)]
         dx = x - outline(cell)[0]
         dy = row_y - outline(cell)[1]
         body.add(gdstk.Reference(cell, (dx, dy)))
@@ -131,13 +179,48 @@ def draw(folder):
             "gates": [(middle(box)[0] + dx, box[1] + dy, net) for box, net in zip(pads, gates)],
             "ring": moved(ring(cell), dx, dy),
             "side": ring_side(cell),
+            "top": outline(cell)[3] + dy,
         })
-        x += outline(cell)[2] - outline(cell)[0]
-    width = x + MARGIN
+    return row
+
+
+def gate_tracks(body, row, levels, reach=()):
+    points = []
+    for item in row:
+        for x, y, net in item["gates"]:
+            points.append((net, x))
+            stub(body, x, y, levels[net])
+    tracks(body, points, levels, reach)
+
+
+def draw(folder):
+    devices = [RESISTOR, PMOS_GSEL] + [device[0] for device in SWITCHES + LEVELS]
+    cells = magic_devices({name_of(*spec): spec for spec in devices}, folder)
+    body = gdstk.Cell("rdc_sw_body")
+
+    # switch row, with the q track passing under the bottom sides of its rings
+    qb_y = RAIL + 0.4
+    q_y = qb_y + PORT_CLEAR
+    edges, shared, width = arrange(cells, SWITCHES)
+    row = place(body, cells, SWITCHES, edges, q_y - 0.3)
     left, right = row[0], row[-1]
-    switch_y = max(item["ring"][3] for item in row) + 0.35
+    switch_y = max(item["ring"][3] for item in row) + RING_CLEAR
     switch_levels = {net: switch_y + level * PITCH for net, level in SWITCH_LEVEL.items()}
-    divider_y = max(switch_levels.values()) + BAND_GAP
+    switch_top = max(switch_levels.values())
+
+    # inverter between the rows, its well clear of the switch row's
+    inverter_gate_y = max(switch_top + PITCH, max(item["top"] for item in row) + NWELL_SPACE + 0.3)
+    inverter = place(body, cells, INVERTER, [MARGIN, edges[1]], inverter_gate_y - 0.3)
+
+    # gsel row over the switch row, with gselb under its rings and gsel under their bottom sides
+    output_y = max(item["ring"][3] for item in inverter) + RING_CLEAR
+    gselb_y = output_y + PITCH
+    gsel_y = max(gselb_y + PITCH, max(item["top"] for item in inverter) + NWELL_SPACE + 0.3)
+    levels = place(body, cells, LEVELS, edges, gsel_y - 0.3)
+    level_y = max(item["ring"][3] for item in levels) + RING_CLEAR
+    level_levels = {net: level_y + level * PITCH for net, level in GSEL_LEVEL.items()}
+    strap_y = max(level_levels.values()) + PITCH
+    divider_y = max(strap_y + BAND_GAP, DIVIDER_FLOOR)
     divider_levels = {net: divider_y + level * PITCH for net, level in DIVIDER_LEVEL.items()}
 
     # divider row beside the riser of vcm
@@ -154,31 +237,37 @@ def draw(folder):
     bottom_y = min(box[1] for box in terminals) + shift_y
     top_y = max(box[3] for box in terminals) + shift_y
     arc_y = top_y + HEAD_CLEAR
-    arc_top = arc_y + (len(UNIT_ENDS) - 1) * PITCH
+    arc_top = arc_y + (len(HALVES) - 1) * PITCH
     height = arc_top + PAD / 2 + 0.3 + RAIL
+    resistor_ring = moved(ring(resistor), shift_x, shift_y)
+    full_width = max(width, outline(resistor)[2] + shift_x + MARGIN)
 
     # equal stubs on every body, dummies tied to the guard ring at both ends
     low_level = min(divider_levels.values())
     for x in columns:
         stub(body, x, bottom_y, low_level, terminal_width)
         stub(body, x, top_y, arc_top, terminal_width)
-    resistor_ring = moved(ring(resistor), shift_x, shift_y)
     half_side = ring_side(resistor) / 2
     for x in (columns[0], columns[-1]):
         via(body, x, resistor_ring[1] + half_side, "li", "met1")
         via(body, x, resistor_ring[3] - half_side, "li", "met1")
 
-    # halves joined at the top, the widest pair highest
-    halves = {unit: [c for c, name in enumerate(BODIES) if name == unit] for unit in UNIT_ENDS}
-    nested = sorted(UNIT_ENDS, key=lambda unit: halves[unit][1] - halves[unit][0])
-    arc_levels = {unit: arc_y + level * PITCH for level, unit in enumerate(nested)}
-    tracks(body, [(unit, columns[c]) for unit, pair in halves.items() for c in pair], arc_levels)
+    # bodies of a half joined at the top, the widest pair highest
+    pairs = {half: [c for c, name in enumerate(BODIES) if name == half] for half, _, _ in HALVES}
+    nested = sorted(pairs, key=lambda half: pairs[half][1] - pairs[half][0])
+    arc_levels = {half: arc_y + level * PITCH for level, half in enumerate(nested)}
+    tracks(body, [(half, columns[c]) for half, pair in pairs.items() for c in pair], arc_levels)
 
-    # outer ends of the units on the divider tracks
-    tap_lo_x, vth_x, tap_hi_x = (strip[0] for strip in right["strips"])
-    divider_points = [(UNIT_ENDS[unit][end], columns[pair[end]]) for unit, pair in halves.items() for end in (0, 1)]
-    divider_points += [("vhi", vhi_x), ("vlo", vlo_x), ("vcm", vcm_x), ("tap_lo", tap_lo_x), ("tap_hi", tap_hi_x)]
-    tracks(body, divider_points, divider_levels)
+    # outer ends of the halves on the divider tracks; the low taps drop at the gsel row's first pmos,
+    # the high taps down their own left bodies
+    tap_lo_x, tap_lo2_x = levels[0]["strips"][0][0], levels[0]["strips"][2][0]
+    ends = [(net, columns[pairs[half][side]]) for half, *nets in HALVES for side, net in enumerate(nets)]
+    drops = {"tap_lo": tap_lo_x, "tap_lo2": tap_lo2_x}
+    for net in ("tap_hi", "tap_hi2"):
+        drops[net] = min(x for name, x in ends if name == net)
+    divider_points = ends + [("vcm", vcm_x), ("tap_lo", tap_lo_x), ("tap_lo2", tap_lo2_x)]
+    tracks(body, divider_points, divider_levels,
+           [(net, RISER_X[net]) for net in ("vhi", "vlo")])
 
     # switch tracks
     switch_points = []
@@ -186,53 +275,119 @@ def draw(folder):
         for x, y, net in item["strips"]:
             switch_points.append((net, x))
             stub(body, x, y, switch_levels[net])
-    tracks(body, switch_points, switch_levels)
+    reach = [(net, RISER_X[net]) for net in ("vhi", "vexr", "vlo", "level_lo", "level_hi")]
+    tracks(body, switch_points, switch_levels, reach)
 
-    # risers from the outer pmos cells to the ports and divider tracks
+    # gsel row tracks, and the taps from them up to the divider tracks
+    level_points = []
+    for item in levels:
+        for x, y, net in item["strips"]:
+            level_points.append((net, x))
+            stub(body, x, y, level_levels[net])
+    for net in ("tap_hi", "tap_hi2"):
+        if all(abs(x - drops[net]) > PAD for name, x in level_points if name == net):
+            level_points.append((net, drops[net]))
+    tracks(body, level_points, level_levels, [(net, RISER_X[net]) for net in ("level_lo", "level_hi")])
+    for net, x in drops.items():
+        stub(body, x, level_levels[net], divider_levels[net])
+
+    # threshold levels down to the switch row on met3
+    for net in ("level_lo", "level_hi"):
+        x = RISER_X[net]
+        via(body, x, switch_levels[net], "met2", "met3")
+        via(body, x, level_levels[net], "met2", "met3")
+        riser(body, x, switch_levels[net], level_levels[net])
+
+    # inverter: sources to their rings, drains on a track of their own that joins gselb above it
+    output_points = []
+    for item in inverter:
+        ring_top = item["ring"][3] - item["side"] / 2
+        for x, y, net in item["strips"]:
+            if net == "gselb":
+                output_points.append((net, x))
+                stub(body, x, y, output_y)
+            else:
+                stub(body, x, y, ring_top)
+                via(body, x, ring_top, "li", "met1")
+    tracks(body, output_points, {"gselb": output_y}, [("gselb", RISER_X["gselb"])])
+    gate_tracks(body, inverter, {"gsel": inverter_gate_y})
+    via(body, RISER_X["gselb"], output_y, "met1", "met2")
+    stub(body, RISER_X["gselb"], output_y, gselb_y)
+
+    # gsel row gates, and gsel from the bottom edge to both gate tracks on met3
+    gate_tracks(body, levels, {"gselb": gselb_y, "gsel": gsel_y}, [("gsel", RISER_X["gsel"])])
+    via(body, RISER_X["gselb"], gselb_y, "met1", "met2")
+    x = RISER_X["gsel"]
+    for y in (GSEL_PIN_Y, inverter_gate_y, gsel_y):
+        via(body, x, y, "met2", "met3")
+    riser(body, x, GSEL_PIN_Y, gsel_y)
+    ports = {"gsel": ("met2", rect(body, "met2", x - PORT / 2, 0, x + PORT / 2, GSEL_PIN_Y + PORT / 2))}
+
+    # left ports, the references on met3 risers from the switch tracks, vcm on met1 from its divider track
     port_y = max(divider_levels.values()) + PORT_CLEAR
-    risers = {"vhi": vhi_x, "vexr": vexr_x, "vlo": vlo_x, "vcm": vcm_x}
-    ports = {}
     for index, net in enumerate(LEFT_PORTS):
         y = port_y + index * PORT_PITCH
-        x = risers[net]
-        stub(body, x, divider_levels[net] if net == "vcm" else switch_levels[net], y)
-        via(body, x, y, "met1", "met2")
+        if net == "vcm":
+            x = vcm_x
+            stub(body, x, divider_levels[net], y)
+            via(body, x, y, "met1", "met2")
+        else:
+            x = RISER_X[net]
+            via(body, x, switch_levels[net], "met2", "met3")
+            if net in divider_levels:
+                via(body, x, divider_levels[net], "met2", "met3")
+            via(body, x, y, "met2", "met3")
+            riser(body, x, switch_levels[net], y)
         ports[net] = ("met2", rect(body, "met2", 0, y - PORT / 2, x + PAD / 2, y + PORT / 2))
-    for net, x in (("tap_lo", tap_lo_x), ("tap_hi", tap_hi_x)):
-        stub(body, x, switch_levels[net], divider_levels[net])
-    stub(body, vth_x, switch_levels["vth"], port_y)
-    via(body, vth_x, port_y, "met1", "met2")
-    ports["vth"] = ("met2", rect(body, "met2", vth_x - PAD / 2, port_y - PORT / 2, width, port_y + PORT / 2))
 
-    # gate tracks out to the right edge
-    gate_levels = {"q": q_y, "qb": qb_y}
-    gate_points = []
-    for item in row:
-        for x, y, net in item["gates"]:
-            gate_points.append((net, x))
-            stub(body, x, y, gate_levels[net])
-    tracks(body, gate_points, gate_levels, [(net, width - PAD / 2) for net in gate_levels])
-    for net, y in gate_levels.items():
+    # vth out to the right edge between the switch tracks and the inverter's
+    vth_x = right["strips"][1][0]
+    vth_y = switch_top + 2 * PITCH
+    stub(body, vth_x, switch_levels["vth"], vth_y)
+    via(body, vth_x, vth_y, "met1", "met2")
+    ports["vth"] = ("met2", rect(body, "met2", vth_x - PAD / 2, vth_y - PORT / 2, width, vth_y + PORT / 2))
+
+    # q and qb out to the right edge
+    q_levels = {"q": q_y, "qb": qb_y}
+    gate_tracks(body, row, q_levels, [(net, width - PAD / 2) for net in q_levels])
+    for net, y in q_levels.items():
         ports[net] = ("met2", rect(body, "met2", width - PORT, y - PORT / 2, width, y + PORT / 2))
 
-    # rails and well ties
+    # rails; the pmos rings at the left edge tie up to vdda, those at the right to a strap across the rows
     ports["vssa"] = ("met1", rect(body, "met1", 0, 0, width, RAIL))
-    ports["vdda"] = ("met1", rect(body, "met1", 0, height - RAIL, width, height))
-    for x, item in ((left["ring"][0] + left["side"] / 2, left), (right["ring"][2] - right["side"] / 2, right)):
-        y = middle(item["ring"])[1]
-        via(body, x, y, "li", "met1")
-        stub(body, x, y, height - RAIL / 2)
+    ports["vdda"] = ("met1", rect(body, "met1", 0, height - RAIL, full_width, height))
+    left_x = left["ring"][0] + left["side"] / 2
+    right_x = right["ring"][2] - right["side"] / 2
+    for item in (left, levels[0], inverter[0]):
+        via(body, left_x, middle(item["ring"])[1], "li", "met1")
+    for item in (right, levels[-1]):
+        via(body, right_x, middle(item["ring"])[1], "li", "met1")
+    stub(body, left_x, middle(left["ring"])[1], height - RAIL / 2)
+    stub(body, right_x, middle(right["ring"])[1], strap_y)
+    rect(body, "met2", left_x - PAD / 2, strap_y - TRACK / 2, right_x + PAD / 2, strap_y + TRACK / 2)
+    for x in (left_x, right_x):
+        via(body, x, strap_y, "met1", "met2")
+
+    # nmos rings: the switch row's shared sides down to vssa, the gsel row's and the inverter's down
+    # to the switch row's rings
     for index in shared:
         item = row[index]
         x = item["ring"][2] - item["side"] / 2
-        y = item["ring"][1] + item["side"] / 2
-        via(body, x, y, "li", "met1")
-        stub(body, x, y, RAIL / 2)
+        low = item["ring"][1] + item["side"] / 2
+        via(body, x, low, "li", "met1")
+        stub(body, x, low, RAIL / 2)
+        high = item["ring"][3] - item["side"] / 2
+        top = levels[index]["ring"][1] + levels[index]["side"] / 2
+        via(body, x, high, "li", "met1")
+        via(body, x, top, "li", "met1")
+        stub(body, x, high, top)
+    tie = inverter[1]
+    via(body, tie["ring"][2] - tie["side"] / 2, middle(tie["ring"])[1], "li", "met1")
 
-    # divider guard ring to ground through the left dummy and the ring below it
-    landing = row[1]["ring"][3] - row[1]["side"] / 2
+    # divider guard ring to ground through the left dummy and the gsel row's ring below it
+    landing = levels[1]["ring"][3] - levels[1]["side"] / 2
     via(body, columns[0], landing, "li", "met1")
-    stub(body, columns[0], low_level, landing, terminal_width)
+    stub(body, columns[0], low_level, landing)
 
     return body, {name: ports[name] for name in PORTS}
 
