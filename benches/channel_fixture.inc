@@ -18,7 +18,7 @@ rlo vlo_s vlo 100
 
 xdut vdda 0 vcm vhi vlo sen_exc sen_sum osc gsel rdc_channel
 
-* first threshold
+* gsel low for the first threshold
 vgsel gsel_s 0 0
 rgsel gsel_s gsel 1k $ logic driver
 

@@ -11,8 +11,8 @@ PMOS_GSEL = ("sky130_fd_pr__pfet_01v8_lvt", {"w": 0.42, "l": 0.35, "nf": 1, "gua
 
 PORTS = ["vdda", "vssa", "vcm", "vhi", "vlo", "q", "qb", "gsel", "vexr", "vth"]
 
-# halves from the outside in, with the nets at the ends of their left and right bodies; each half's two
-# bodies are mirrored about the row centre, so that every half has its centroid there
+# halves from the outside in, each with the nets at the outer ends of its left and right bodies. The two
+# bodies of a half are mirrored about the row centre, so every half has its centroid there.
 HALVES = [
     ("xrh1", "vcm", "quarter_hi"),
     ("xrl1", "vcm", "quarter_lo"),
@@ -45,8 +45,7 @@ LEVELS = [
     (PMOS_VTH, ["tap_hi", "level_hi", "tap_hi2"], ["gsel", "gselb"]),
 ]
 
-# the gselb inverter between the rows, over the switch row's first two devices; the strip on a
-# supply is its source, tied to its own ring
+# the gselb inverter between the rows, over the switch row's first two devices, each source tied to its own ring
 INVERTER = [
     (PMOS_GSEL, ["vdda", "gselb"], ["gsel"]),
     (NMOS_VTH, ["gselb", "vssa"], ["gsel"]),
@@ -59,9 +58,7 @@ DIVIDER_LEVEL = {"vcm": 0, "quarter_lo": 0, "vhi": 1, "tap_hi2": 1, "vlo": 2, "q
                  "tap_lo": 4, "tap_hi": 5}
 LEFT_PORTS = ["vexr", "vlo", "vhi", "vcm"]
 
-# met3 risers: the references from the switch row up to the divider tracks and ports, gsel from the
-# bottom edge up to the gate tracks, and each threshold level from the gsel row down to the switch row;
-# gselb joins its two tracks on met1
+# met3 risers over the rows for the references, gsel and the threshold levels, and gselb's met1 join of its two tracks
 RISER_X = {"vhi": 1.035, "vexr": 1.735, "vlo": 2.435, "gsel": 3.135, "gselb": 2.8, "level_lo": 7.0,
            "level_hi": 11.3}
 
@@ -258,8 +255,8 @@ def draw(folder):
     arc_levels = {half: arc_y + level * PITCH for level, half in enumerate(nested)}
     tracks(body, [(half, columns[c]) for half, pair in pairs.items() for c in pair], arc_levels)
 
-    # outer ends of the halves on the divider tracks; the low taps drop at the gsel row's first pmos,
-    # the high taps down their own left bodies
+    # outer ends of the halves on the divider tracks, the low taps dropping at the gsel row's first pmos
+    # and the high taps down their own left bodies
     tap_lo_x, tap_lo2_x = levels[0]["strips"][0][0], levels[0]["strips"][2][0]
     ends = [(net, columns[pairs[half][side]]) for half, *nets in HALVES for side, net in enumerate(nets)]
     drops = {"tap_lo": tap_lo_x, "tap_lo2": tap_lo2_x}
@@ -353,7 +350,7 @@ def draw(folder):
     for net, y in q_levels.items():
         ports[net] = ("met2", rect(body, "met2", width - PORT, y - PORT / 2, width, y + PORT / 2))
 
-    # rails; the pmos rings at the left edge tie up to vdda, those at the right to a strap across the rows
+    # rails, with the left pmos rings tied up to vdda and the right ones to a strap across the rows
     ports["vssa"] = ("met1", rect(body, "met1", 0, 0, width, RAIL))
     ports["vdda"] = ("met1", rect(body, "met1", 0, height - RAIL, full_width, height))
     left_x = left["ring"][0] + left["side"] / 2
@@ -368,8 +365,7 @@ def draw(folder):
     for x in (left_x, right_x):
         via(body, x, strap_y, "met1", "met2")
 
-    # nmos rings: the switch row's shared sides down to vssa, the gsel row's and the inverter's down
-    # to the switch row's rings
+    # shared nmos ring sides down to vssa, those of the gsel row and the inverter through the switch row's
     for index in shared:
         item = row[index]
         x = item["ring"][2] - item["side"] / 2
