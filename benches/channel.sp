@@ -1,6 +1,7 @@
 rdc channel converting 100 kOhm with the counter at one period
 
 .include "$ROOT/benches/channel_fixture.inc"
+.include "$ROOT/benches/gsel_static.inc"
 
 .param rsen=100k fclk=32meg trel=2u
 .csparam rsen={rsen} cpar={sensor_shunt} fclk={fclk} trel={trel} tgate={trel + 100n} half={vdd / 2}

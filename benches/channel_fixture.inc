@@ -18,9 +18,9 @@ rlo vlo_s vlo 100
 
 xdut vdda 0 vcm vhi vlo sen_exc sen_sum osc gsel rdc_channel
 
-* gsel low for the first threshold
-vgsel gsel_s 0 0
-rgsel gsel_s gsel 1k $ logic driver
+* gsel through a logic driver's resistance from gsel_src, which the bench drives with
+* gsel_static.inc (low, the first threshold) or gsel_drive.inc (raised after the second period)
+rgsel gsel_src gsel 1k
 
 * sensor
 rsensor sen_exc sen_sum {rsen}

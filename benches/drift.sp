@@ -1,6 +1,7 @@
 rdc drift, R*f at 1M over supply and temperature against 27 C and 1.8 V
 
 .include "$ROOT/benches/channel_fixture.inc"
+.include "$ROOT/benches/gsel_static.inc"
 
 .param rsen=1meg
 

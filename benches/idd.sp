@@ -1,6 +1,7 @@
 rdc supply current over one period, sensor current excluded
 
 .include "$ROOT/benches/channel_fixture.inc"
+.include "$ROOT/benches/gsel_static.inc"
 
 .param rsen=1meg
 .csparam half={vdd / 2} rsen={rsen}

@@ -1,6 +1,7 @@
 rdc channel with a shorted or an open sensor, counter at one period
 
 .include "$ROOT/benches/channel_fixture.inc"
+.include "$ROOT/benches/gsel_static.inc"
 
 .param rsen=100 tstop=20u fclk=32meg trel=2u
 .csparam half={vdd / 2} tstop={tstop} trel={trel}

@@ -3,6 +3,7 @@ rdc model: the channel on the extracted core at one sensor resistance
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@FIXTURE@"
+.include "@ROOT@/benches/gsel_static.inc"
 
 .param rsen=@RSEN@
 .csparam half={vdd / 2}
