@@ -29,7 +29,7 @@ wrdata fine v(osc)
 let code = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11) + 4096*v(c12) + 8192*v(c13) + 16384*v(c14) + 32768*v(c15) + 65536*v(c16) + 131072*v(c17) + 262144*v(c18) + 524288*v(c19) + 1048576*v(c20) + 2097152*v(c21) + 4194304*v(c22) + 8388608*v(c23)
 
 * gate of the first valid code: the first two osc rises after reset release
-set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --after $&tgate --first-rise --reference coarse` )
+set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --after $&tgate --first-rise --reference coarse --resistance $&rsen` )
 let t_gate_start = $cycle[1]
 let t_gate_end = t_gate_start + $cycle[2]
 meas tran t_valid when v(valid)=0.5 rise=1

@@ -18,12 +18,12 @@ let tstep = tmax / 10
 alter @vmark[pwl] = [ 0 0 $&tstop 0 ]
 tran $&tstep $&tstop 0 $&tmax
 wrdata coarse v(osc)
-set made = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance $&rsen --stop $&tstop --out marks.raw`
+set fine_stop = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance $&rsen --stop $&tstop --out marks.raw --through-rise 2`
 load marks.raw
 alter @vmark[pwl] = marks
-tran $&tstep $&tstop 0 $&tmax
+tran $&tstep $fine_stop 0 $&tmax
 wrdata fine v(osc)
-set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse` )
+set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance $&rsen` )
 let t1 = $cycle[1]
 let t2 = t1 + $cycle[2]
 meas tran i_supply avg i(vdda) from=$&t1 to=$&t2

@@ -31,11 +31,11 @@ foreach r 1e6 1e4
   alter @vmark[pwl] = marks
   tran $&tstep $fine_stop 0 $&tmax
   wrdata fine v(osc)
-  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse` )
+  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance $r` )
   let rf[index] = $r / $cycle[2]
   let first[index] = $cycle[2]
   let after = $cycle[1] + $cycle[2] + tper / 20
-  set later = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --after $&after` )
+  set later = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance $r --after $&after` )
   let second[index] = $later[2]
   let index = index + 1
 end

@@ -32,13 +32,13 @@ foreach r 1e6 1e5 1e7 1e8
   alter @vmark[pwl] = marks
   tran $&tstep $fine_stop 0 $&tmax
   wrdata fine v(osc)
-  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse` )
+  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance $r` )
   let rf[index] = $r / $cycle[2]
   let first[index] = $cycle[2]
   let t1 = $cycle[1]
   let t2 = t1 + $cycle[2]
   let after = t2 + tper / 20
-  set later = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --after $&after` )
+  set later = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance $r --after $&after` )
   let second[index] = $later[2]
   if index = 1
     meas tran sum_max max v(sen_sum) from=$&t1 to=$&t2

@@ -20,10 +20,13 @@ AMPLITUDE = 0.4
 FLOOR = 0.1e-9
 
 # shares of the nominal period: edges before SETTLE are the start settling, a level shorter
-# than SHORTEST is a runt, and the fine-step windows reach REACH either side of a reversal
+# than SHORTEST is a runt, and the fine-step windows reach REACH either side of a reversal, or
+# REACH_STEPS fine steps where that is more; the coarse pass's reversals lie within a few
+# thousandths of that reach of the fine pass's (2.4 ns of 32 ns at 1 MOhm, 0.46 ns of 5 ns at 10 kOhm)
 SETTLE = 1 / 20
 SHORTEST = 1 / 10
-REACH = 1 / 100
+REACH = 1 / 1000
+REACH_STEPS = 50
 
 
 class WaveformError(ValueError):
@@ -88,6 +91,13 @@ def fine_step(resistance):
     if resistance <= 0:
         raise ValueError("the resistance must be positive")
     return max(FLOOR, BAND * resistance * CAPACITANCE / AMPLITUDE / 10)
+
+
+def reach(period, resistance):
+    """How far the fine-step window reaches either side of a reversal, s."""
+    if period <= 0:
+        raise ValueError("the period must be positive")
+    return max(REACH * period, REACH_STEPS * fine_step(resistance))
 
 
 def reversals(times, values, level):
@@ -372,6 +382,7 @@ def main(argv=None):
                                                     "twentieth of the period)")
     single.add_argument("--reference", type=Path, help="waveform whose reversals placed the fine steps")
     single.add_argument("--first-rise", action="store_true", help="start at the first rise after --after")
+    single.add_argument("--resistance", type=float, help="sensor, ohm; sets the reach of the fine-step windows")
 
     step = commands.add_parser("step", help="print the fine step for a sensor resistance")
     step.add_argument("--resistance", type=float, required=True, help="sensor, ohm")
@@ -405,8 +416,9 @@ def main(argv=None):
             return 1
         try:
             found = reversals(*run_coarse(args.deck, args.wave, args.stop, args.period), args.level)
-            stop = fine_stop(found, args.stop, REACH * args.period, args.after, args.tail)
-            pairs = marks(found, REACH * args.period, fine_step(args.resistance), stop)
+            window = reach(args.period, args.resistance)
+            stop = fine_stop(found, args.stop, window, args.after, args.tail)
+            pairs = marks(found, window, fine_step(args.resistance), stop)
             write_raw(args.out, "marks", pairs)
         except (ValueError, OSError) as error:
             print(f"error: {error}", file=sys.stderr)
@@ -422,9 +434,10 @@ def main(argv=None):
             args.out.unlink(missing_ok=True)
             found = reversals(times, values, args.level)
             stop = args.stop
+            window = reach(args.period, args.resistance)
             if args.through_rise is not None:
-                stop = min(stop, rise_stop(found, args.through_rise, SETTLE * args.period, REACH * args.period))
-            pairs = marks(found, REACH * args.period, fine_step(args.resistance), stop)
+                stop = min(stop, rise_stop(found, args.through_rise, SETTLE * args.period, window))
+            pairs = marks(found, window, fine_step(args.resistance), stop)
             write_raw(args.out, "marks", pairs)
             print(f"{stop:.12e}" if args.through_rise is not None else f"{len(pairs) // 2} breakpoints")
         else:
@@ -433,8 +446,10 @@ def main(argv=None):
             found = reversals(times, values, args.level)
             refuse_runts(found, checked, SHORTEST * args.period)
             if args.reference is not None:
+                if args.resistance is None:
+                    raise ValueError("--reference needs --resistance, which sets the windows' reach")
                 reference = reversals(*read_wrdata(args.reference, args.column), args.level)
-                refuse_unresolved(found, reference, checked, REACH * args.period)
+                refuse_unresolved(found, reference, checked, reach(args.period, args.resistance))
             start, length = cycle(found, after, args.first_rise)
             print(f"{start:.12e} {length:.12e}")
     except ValueError as error:

@@ -134,15 +134,26 @@ def test_fine_step_follows_the_ramp():
     assert done.returncode == 0 and float(done.stdout) == pytest.approx(5e-9)
 
 
+def test_reach_is_a_thousandth_of_the_period_or_fifty_fine_steps():
+    assert period.reach(32e-6, 1e6) == pytest.approx(32e-9)
+    assert period.reach(3.2e-6, 1e6) == pytest.approx(25e-9)
+    assert period.reach(320e-9, 1e4) == pytest.approx(5e-9)
+    assert period.reach(3.2e-3, 1e8) == pytest.approx(3.2e-6)
+    with pytest.raises(ValueError):
+        period.reach(0.0, 1e6)
+
+
 def test_command_line_cycle():
     done = run("cycle", WAVE, "--level", 0.9, "--after", 0, "--period", PERIOD)
     assert done.returncode == 0
     start, length = map(float, done.stdout.split())
     assert start == pytest.approx(0.5e-6 + PERIOD, rel=1e-4)
     assert length == pytest.approx(PERIOD, rel=1e-4)
-    done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", WAVE)
+    done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", WAVE, "--resistance", 1e6)
     assert done.returncode == 0
     assert float(done.stdout.split()[0]) == pytest.approx(0.5e-6 + PERIOD, rel=1e-4)
+    done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", WAVE)
+    assert done.returncode != 0 and "--resistance" in done.stderr and done.stdout == ""
 
 
 def test_command_line_cycle_fails_on_runt_and_garbage():
@@ -153,7 +164,7 @@ def test_command_line_cycle_fails_on_runt_and_garbage():
 
 def test_command_line_marks(tmp_path):
     raw = tmp_path / "marks.raw"
-    # a hundredth of 3.2 us reaches 32 ns, and 1 MOhm asks for 0.5 ns steps
+    # 1 MOhm asks for 0.5 ns steps, and 50 of them, 25 ns, reach further than a thousandth of 3.2 us
     done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
                "--out", raw)
     assert done.returncode == 0
@@ -162,8 +173,8 @@ def test_command_line_marks(tmp_path):
     numbers = [float(line.split()[1]) for line in text[9:]]
     assert len(numbers) == count and count % 2 == 0
     assert numbers[0] == 0.0 and numbers[-2] == pytest.approx(14e-6)
-    # nine crossings in 4.3 periods, 129 breakpoints each, and both ends
-    assert count // 2 == 9 * 129 + 2
+    # nine crossings in 4.3 periods, 101 breakpoints each, and both ends
+    assert count // 2 == 9 * 101 + 2
 
 
 def test_command_line_marks_fails_on_garbage(tmp_path):
@@ -258,15 +269,15 @@ def test_command_line_coarse_runs_the_channel_alone(tmp_path):
     done = run("coarse", deck, "--wave", tmp_path / "coarse", "--level", 0.9, "--period", PERIOD,
                "--resistance", 1e5, "--stop", 14e-6, "--after", 2.1e-6, "--tail", 0.5e-6, "--out", raw)
     assert done.returncode == 0, done.stderr
-    # the gate runs from the rise at 3.71 us to the one at 6.91 us, then a hundredth of the period and the tail
-    assert float(done.stdout) == pytest.approx(6.91e-6 + 32e-9 + 0.5e-6, rel=1e-3)
+    # the gate runs from the rise at 3.71 us to the one at 6.91 us, then the 5 ns reach and the tail
+    assert float(done.stdout) == pytest.approx(6.91e-6 + 5e-9 + 0.5e-6, rel=1e-3)
     coarse = (tmp_path / "coarse.sp").read_text()
     assert "aadc" not in coarse and "aclock" not in coarse and "rclk" not in coarse
     found = period.reversals(*period.read_wrdata(tmp_path / "coarse"), 0.9)
     assert [round(time * 1e6, 2) for time, _ in found[:3]] == [0.51, 1.47, 3.71]
-    # five reversals before the stop, 641 steps of 0.1 ns across each window, and both ends
+    # five reversals before the stop, 101 steps of 0.1 ns across each window, and both ends
     count = int(raw.read_text().splitlines()[5].split(":")[1])
-    assert count == 2 * (5 * 641 + 2)
+    assert count == 2 * (5 * 101 + 2)
 
 
 def test_command_line_coarse_fails_on_a_bad_deck(tmp_path):
@@ -291,20 +302,21 @@ def test_command_line_coarse_fails_on_a_bad_deck(tmp_path):
 def test_command_line_cycle_refuses_a_reversal_outside_every_window(tmp_path):
     times, values = period.read_wrdata(WAVE)
     moved = tmp_path / "reference.txt"
-    # the reference's second fall comes ten samples (100 ns) late, beyond the 32 ns reach
+    # the reference's second fall comes ten samples (100 ns) late, beyond the 25 ns reach
     fall = 0.5e-6 + PERIOD + 0.96e-6
     late = [values[index - 10] if abs(time - fall) < 200e-9 else value
             for index, (time, value) in enumerate(zip(times, values))]
     rows = [f"{time:.9e} {value:.9e}" for time, value in zip(times, late)]
     moved.write_text("\n".join(rows) + "\n")
-    done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", moved, "--after", 0)
+    done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", moved, "--after", 0,
+               "--resistance", 1e6)
     assert done.returncode != 0 and "outside every fine-step window" in done.stderr and done.stdout == ""
     # the gate opens after the moved fall, and the fall is still checked
     done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", moved, "--after", 2.5 * PERIOD,
-               "--first-rise")
+               "--first-rise", "--resistance", 1e6)
     assert done.returncode != 0 and "outside every fine-step window" in done.stderr
     done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--reference", WAVE, "--after", 2.5 * PERIOD,
-               "--first-rise")
+               "--first-rise", "--resistance", 1e6)
     assert done.returncode == 0
 
 
@@ -320,13 +332,13 @@ def test_rise_stop_counts_rises_after_the_time():
 
 def test_command_line_marks_through_a_rise(tmp_path):
     raw = tmp_path / "marks.raw"
-    # rises at 0.5 us and 3.7 us follow a twentieth of the period; the second plus 32 ns ends the marks
+    # rises at 0.5 us and 3.7 us follow a twentieth of the period; the second plus the 25 ns reach ends the marks
     done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
                "--out", raw, "--through-rise", 2)
     assert done.returncode == 0
-    assert float(done.stdout) == pytest.approx(3.7e-6 + 32e-9, rel=1e-4)
+    assert float(done.stdout) == pytest.approx(3.7e-6 + 25e-9, rel=1e-4)
     numbers = [float(line.split()[1]) for line in raw.read_text().splitlines()[9:]]
-    assert max(numbers) == pytest.approx(3.7e-6 + 32e-9, rel=1e-4)
+    assert max(numbers) == pytest.approx(3.7e-6 + 25e-9, rel=1e-4)
 
     done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
                "--out", raw, "--through-rise", 9)

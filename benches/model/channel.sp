@@ -25,7 +25,7 @@ load marks_@TAG@.raw
 alter @vmark[pwl] = marks
 tran $&tstep $&tstop 0 $&tmax
 wrdata fine_@TAG@ v(osc)
-set cycle = ( `python3 @ROOT@/rdc/period.py cycle fine_@TAG@ --level $&half --period $&tper --reference coarse_@TAG@` )
+set cycle = ( `python3 @ROOT@/rdc/period.py cycle fine_@TAG@ --level $&half --period $&tper --reference coarse_@TAG@ --resistance @RSEN@` )
 echo "start = $cycle[1]"
 echo "period = $cycle[2]"
 .endc
