@@ -3,6 +3,7 @@ rdc channel converting 100 kOhm with the counter at one period
 .include "$ROOT/benches/channel_fixture.inc"
 
 .param rsen=100k fclk=32meg trel=2u
+.param gate_bit1=0 gate_bit0=0 dual_mode=0
 .csparam rsen={rsen} cpar={sensor_shunt} fclk={fclk} trel={trel} tgate={trel + 100n} half={vdd / 2}
 
 .include "$ROOT/benches/counter_cosim.inc"

@@ -3,23 +3,28 @@
 // ngspice's d_cosim maps each vector most significant bit first, so the
 // instance lists clk first and code[0] last.
 module rdc_counter_cosim (
-    input  logic [4:0]  din,
-    output logic [25:0] dout
+    input  logic [5:0]  din,
+    output logic [29:0] dout
 );
 
     logic [23:0] code;
-    logic        valid, ovf;
+    logic        valid, ovf, gsel, tag_g2;
+    logic [1:0]  tag_pos;
 
     rdc_counter counter (
-        .clk  (din[4]),
-        .rst_n(din[3]),
-        .nsel (din[2:1]),
-        .osc  (din[0]),
-        .code (code),
-        .valid(valid),
-        .ovf  (ovf)
+        .clk    (din[5]),
+        .rst_n  (din[4]),
+        .nsel   (din[3:2]),
+        .dual   (din[1]),
+        .osc    (din[0]),
+        .code   (code),
+        .valid  (valid),
+        .ovf    (ovf),
+        .gsel   (gsel),
+        .tag_g2 (tag_g2),
+        .tag_pos(tag_pos)
     );
 
-    assign dout = {ovf, valid, code};
+    assign dout = {ovf, valid, gsel, tag_g2, tag_pos, code};
 
 endmodule
