@@ -16,14 +16,14 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "rdc_counter.sv"
 TESTBENCH = ROOT / "benches" / "counter_tb.sv"
 TABLE = Path("doc/results/model_sweep.csv")
-COLUMNS = ("corner", "resistance_ohm", "period_ns", "high_ns")
+COLUMNS = ("corner", "resistance_ohm", "period_ns", "high_ns", "period_g2_ns", "high_g2_ns")
+G2_COLUMNS = ("period_g2_ns", "high_g2_ns")
 CORNERS = ("tt", "ss", "ff")
 LOWEST, HIGHEST = 10e3, 1e9
 
 CLOCK_PS = 31250
-FIRST_EDGE_PS = CLOCK_PS // 2
 FULL = 2**24 - 1
-PERIODS = {0: 1, 1: 4, 2: 16, 3: 16}
+PERIODS = {0: 1, 1: 4, 2: 16, 3: 64}
 GAP_PS = 8 * CLOCK_PS
 SEED = 1
 JITTER = 0.03
@@ -34,7 +34,8 @@ class BenchError(Exception):
 
 
 def read_table(path):
-    """Rows of the model sweep by corner, as (ohms, period_ps, high_ps), lowest resistance first."""
+    """Rows of the model sweep by corner, as (ohms, period_ps, high_ps, period_g2_ps, high_g2_ps),
+    lowest resistance first."""
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -46,6 +47,9 @@ def read_table(path):
         raise BenchError(f"{path} has no header")
     header = [name.strip() for name in rows[0]]
     missing = [name for name in COLUMNS if name not in header]
+    if any(name in G2_COLUMNS for name in missing):
+        raise BenchError(f"{path} has no column {', '.join(missing)}: the two-threshold cases need the "
+                         "period and the osc-high phase at G2 of every corner and resistance")
     if missing:
         raise BenchError(f"{path} has no column {', '.join(missing)}")
     index = {name: header.index(name) for name in COLUMNS}
@@ -58,17 +62,18 @@ def read_table(path):
         if corner not in CORNERS:
             raise BenchError(f"{path} data row {number - 1} has the corner {corner!r}")
         try:
-            ohms, period_ns, high_ns = (float(row[index[name]]) for name in COLUMNS[1:])
+            ohms, *phases = (float(row[index[name]]) for name in COLUMNS[1:])
         except ValueError as error:
             raise BenchError(f"{path} data row {number - 1}: {error}") from error
-        if not all(math.isfinite(value) and value > 0 for value in (ohms, period_ns, high_ns)):
+        if not all(math.isfinite(value) and value > 0 for value in (ohms, *phases)):
             raise BenchError(f"{path} data row {number - 1} has a value that is not a positive number")
-        if not 2 * CLOCK_PS <= high_ns * 1e3 <= period_ns * 1e3 - 2 * CLOCK_PS:
-            raise BenchError(f"{path} data row {number - 1}: osc high for {high_ns} ns of {period_ns} ns, "
-                             "a phase shorter than two clock cycles")
+        for period_ns, high_ns in (phases[0:2], phases[2:4]):
+            if not 2 * CLOCK_PS <= high_ns * 1e3 <= period_ns * 1e3 - 2 * CLOCK_PS:
+                raise BenchError(f"{path} data row {number - 1}: osc high for {high_ns} ns of {period_ns} ns, "
+                                 "a phase shorter than two clock cycles")
         if ohms in table[corner]:
             raise BenchError(f"{path} has {ohms:g} ohm twice at {corner}")
-        table[corner][ohms] = (ohms, period_ns * 1e3, high_ns * 1e3)
+        table[corner][ohms] = (ohms, *(value * 1e3 for value in phases))
 
     for corner in CORNERS:
         values = sorted(table[corner])
@@ -89,98 +94,110 @@ def label(ohms):
     return f"{ohms / 1e6:.3g}M" if ohms >= 1e6 else f"{ohms / 1e3:.3g}k"
 
 
+def group_periods(select, groups=1):
+    """Periods from the rise that starts a group until `groups` groups of four gates have ended:
+    four gates and the two periods dropped where gsel changes."""
+    return groups * (4 * PERIODS[select] + 2)
+
+
 class Stimulus:
-    """Timed events for counter_tb.sv, one per line: time in ps, event, value."""
+    """Lines for counter_tb.sv. The testbench drives osc itself from the row's phases at G1 and G2,
+    following the counter's gsel, so only counts and controls are given here."""
 
     def __init__(self, seed):
         self.random = random.Random(seed)
-        self.events = []
-        self.now = 1e6 + self.random.uniform(0, CLOCK_PS)
+        self.lines = [f"start {round(1e6 + self.random.uniform(0, CLOCK_PS))}"]
+        self.row = None
         self.overflows = 0
-        self.add(1000, "rst", 0)
-        self.add(1000, "nsel", 0)
-
-    def add(self, when, event, value):
-        ps = round(when)
-        if (ps - FIRST_EDGE_PS) % CLOCK_PS == 0:
-            ps += 1
-        self.events.append((ps, event, value))
 
     def case(self, name):
-        self.add(self.now, "case", name)
+        self.lines.append(f"case {name}")
 
-    def period(self, period_ps, high_ps, high_event=None, low_event=None):
-        """One osc period from the rise at now. A control event sits in the middle of its phase,
-        which is stretched to keep it clear of both rises."""
-        rise = self.now
-        low_ps = period_ps - high_ps
+    def use(self, row):
+        if row != self.row:
+            _, period_ps, high_ps, period_g2_ps, high_g2_ps = row
+            self.lines.append(f"row {high_ps:.3f} {period_ps - high_ps:.3f} {high_g2_ps:.3f} "
+                              f"{period_g2_ps - high_g2_ps:.3f}")
+            self.row = row
+
+    def period(self, row, high_event=None, low_event=None):
+        """One period. A control change sits in the middle of its phase, which is stretched to keep
+        it clear of both rises."""
+        self.use(row)
         if high_event:
-            high_ps = max(high_ps, 2 * GAP_PS)
+            self.lines.append("high {} {}".format(*high_event))
         if low_event:
-            low_ps = max(low_ps, 2 * GAP_PS)
-        self.add(rise, "osc", 1)
-        if high_event:
-            self.add(rise + high_ps / 2, *high_event)
-        self.add(rise + high_ps, "osc", 0)
-        if low_event:
-            self.add(rise + high_ps + low_ps / 2, *low_event)
-        self.now = rise + high_ps + low_ps
+            self.lines.append("low {} {}".format(*low_event))
+        self.lines.append("period 1 1")
 
     def periods(self, row, count, jitter=0.0):
-        _, period_ps, high_ps = row
+        self.use(row)
+        if not jitter:
+            self.lines.append(f"period {count} 1")
+            return
         for _ in range(count):
-            scale = 1 + self.random.gauss(0, jitter) if jitter else 1
-            self.period(period_ps * scale, high_ps * scale)
+            self.lines.append(f"period 1 {1 + self.random.gauss(0, jitter):.6f}")
+
+    def enter_dual(self, row, select):
+        """Two periods that leave the counter at nsel = select in the two-threshold mode, waiting for
+        the rise that starts position 0, whatever state it was in. A period dropped after the first
+        restart is taken by the second period's rise."""
+        self.period(row, high_event=("dual", 0), low_event=("nsel", select))
+        self.period(row, low_event=("dual", 1))
+
+    def overflow(self, row):
+        """One period that lasts until the gate in progress has overflowed."""
+        self.use(row)
+        self.lines.append("overflow")
+        self.overflows += 1
 
     def text(self):
-        lines = [f"{when} {event} {value}" for when, event, value in sorted(self.events, key=lambda item: item[0])]
-        lines.append(f"{round(self.now + GAP_PS)} end 0")
-        return "\n".join(lines) + "\n"
+        return "\n".join(self.lines + ["end"]) + "\n"
 
 
 def build(table, seed=SEED):
     stimulus = Stimulus(seed)
     tt = table["tt"]
     medium = nearest(tt, 100e3)
+    large = nearest(tt, 1e6)
 
     # reset released in either osc phase, with gates of one, four and sixteen periods
     stimulus.case("reset_high")
     stimulus.periods(medium, 3)
-    stimulus.period(*medium[1:], high_event=("rst", 1))
+    stimulus.period(medium, high_event=("rst", 1))
     stimulus.periods(medium, 5)
 
     stimulus.case("reset_low")
-    stimulus.period(*medium[1:], low_event=("rst", 0))
+    stimulus.period(medium, low_event=("rst", 0))
     stimulus.periods(medium, 2)
-    stimulus.period(*medium[1:], low_event=("rst", 1))
+    stimulus.period(medium, low_event=("rst", 1))
     stimulus.periods(medium, 5)
 
     stimulus.case("reset_high_short")
     shortest = min((table[corner][0] for corner in CORNERS), key=lambda row: row[1])
-    stimulus.period(*shortest[1:], low_event=("rst", 0))
+    stimulus.period(shortest, low_event=("rst", 0))
     stimulus.periods(shortest, 2)
-    stimulus.period(*shortest[1:], high_event=("rst", 1))
+    stimulus.period(shortest, high_event=("rst", 1))
     stimulus.periods(shortest, 6)
 
     stimulus.case("reset_high_nsel2")
-    stimulus.period(*tt[0][1:], low_event=("rst", 0))
-    stimulus.period(*tt[0][1:], low_event=("nsel", 2))
+    stimulus.period(tt[0], low_event=("rst", 0))
+    stimulus.period(tt[0], low_event=("nsel", 2))
     stimulus.periods(tt[0], 3)
-    stimulus.period(*tt[0][1:], high_event=("rst", 1))
+    stimulus.period(tt[0], high_event=("rst", 1))
     stimulus.periods(tt[0], 2 * 16 + 1)
 
     stimulus.case("reset_low_nsel1")
-    large = nearest(tt, 1e6)
-    stimulus.period(*large[1:], high_event=("rst", 0))
-    stimulus.period(*large[1:], high_event=("nsel", 1))
-    stimulus.period(*large[1:], low_event=("rst", 1))
+    stimulus.period(large, high_event=("rst", 0))
+    stimulus.period(large, high_event=("nsel", 1))
+    stimulus.period(large, low_event=("rst", 1))
     stimulus.periods(large, 2 * 4 + 1)
 
     # three periods of every row at one period a gate
     for corner in CORNERS:
         rows = table[corner]
         stimulus.case(f"sweep_{corner}")
-        stimulus.period(*rows[0][1:], low_event=("nsel", 0))
+        stimulus.period(rows[0], low_event=("nsel", 0))
         for row in rows:
             stimulus.periods(row, 3)
 
@@ -190,15 +207,13 @@ def build(table, seed=SEED):
     if 16 * slowest[1] < (FULL + 64) * CLOCK_PS:
         raise BenchError(f"16 periods of {slowest[1] / 1e6:.6g} us at ss, {slowest[0]:g} ohm, "
                          "stay below the counter's full scale, so the overflow case can't run")
-    stimulus.period(*table["ss"][0][1:], low_event=("nsel", 2))
-    start = stimulus.now
-    before = start + (FULL - 2) * CLOCK_PS - 4 * GAP_PS
-    while stimulus.now + slowest[1] < before - GAP_PS:
-        stimulus.periods(slowest, 1)
-    resume = start + (FULL + 3) * CLOCK_PS + 2 * GAP_PS
-    high_ps = min(slowest[2], before - stimulus.now)
-    stimulus.period(resume - stimulus.now, high_ps)
-    stimulus.overflows += 1
+    stimulus.period(table["ss"][0], low_event=("nsel", 2))
+    clear = (FULL - 2) * CLOCK_PS - 5 * GAP_PS
+    count = 0
+    while (count + 1) * slowest[1] < clear:
+        count += 1
+    stimulus.periods(slowest, count)
+    stimulus.overflow(slowest)
 
     stimulus.case("overflow_resume")
     stimulus.periods(table["ss"][0], 2 * 16 + 1)
@@ -208,34 +223,112 @@ def build(table, seed=SEED):
         for row in (table[corner][0], nearest(table[corner], 1e6)):
             for select in (1, 2, 3, 0):
                 stimulus.case(f"nsel{select}_{corner}_{label(row[0])}")
-                stimulus.period(*row[1:], low_event=("nsel", select))
+                stimulus.period(row, low_event=("nsel", select))
                 stimulus.periods(row, 2 * PERIODS[select] + 1)
 
     # nsel changed part-way through a gate, and changed and restored within one period
     stimulus.case("nsel_mid_gate")
-    stimulus.period(*medium[1:], low_event=("nsel", 2))
+    stimulus.period(medium, low_event=("nsel", 2))
     stimulus.periods(medium, 16 + 7)
-    stimulus.period(*medium[1:], high_event=("nsel", 1))
+    stimulus.period(medium, high_event=("nsel", 1))
     stimulus.periods(medium, 2 * 4 + 2)
-    stimulus.period(*medium[1:], low_event=("nsel", 0))
+    stimulus.period(medium, low_event=("nsel", 0))
     stimulus.periods(medium, 3)
-    stimulus.period(*medium[1:], high_event=("nsel", 3))
+    stimulus.period(medium, high_event=("nsel", 3))
     stimulus.periods(medium, 16 + 5)
-    stimulus.period(*medium[1:], low_event=("nsel", 2))
+    stimulus.period(medium, low_event=("nsel", 2))
     stimulus.periods(medium, 2 * 16 + 3)
-    stimulus.period(*medium[1:], high_event=("nsel", 1), low_event=("nsel", 2))
+    stimulus.period(medium, high_event=("nsel", 1), low_event=("nsel", 2))
     stimulus.periods(medium, 16 + 1)
 
     # seeded period jitter
     stimulus.case("jitter")
-    stimulus.period(*medium[1:], low_event=("nsel", 0))
+    stimulus.period(medium, low_event=("nsel", 0))
     stimulus.periods(medium, 24, jitter=JITTER)
-    stimulus.period(*medium[1:], low_event=("nsel", 1))
+    stimulus.period(medium, low_event=("nsel", 1))
     stimulus.periods(medium, 3 * 4 + 1, jitter=JITTER)
+
+    # two thresholds: reset released in either osc phase
+    stimulus.case("dual_reset_high")
+    stimulus.period(medium, low_event=("rst", 0))
+    stimulus.period(medium, high_event=("nsel", 0), low_event=("dual", 1))
+    stimulus.periods(medium, 2)
+    stimulus.period(medium, high_event=("rst", 1))
+    stimulus.periods(medium, 1 + group_periods(0, 2))
+
+    stimulus.case("dual_reset_low")
+    stimulus.period(large, high_event=("rst", 0))
+    stimulus.period(large, high_event=("nsel", 1))
+    stimulus.period(large, low_event=("rst", 1))
+    stimulus.periods(large, 1 + group_periods(1, 2))
+
+    # dual set part-way through a gate of the one-threshold mode
+    stimulus.case("dual_on_mid_gate")
+    stimulus.period(medium, high_event=("dual", 0), low_event=("nsel", 2))
+    stimulus.periods(medium, 16 + 7)
+    stimulus.period(medium, low_event=("dual", 1))
+    stimulus.periods(medium, 1 + group_periods(2))
+
+    # dual cleared in the G2 gate at position 1 (rises 6 to 10 at nsel = 1), and in the next
+    # group's G1 gate at position 0 (rises 19 to 23)
+    stimulus.case("dual_off_in_g2")
+    stimulus.enter_dual(medium, 1)
+    stimulus.periods(medium, 6)
+    stimulus.period(medium, high_event=("dual", 0))
+    stimulus.periods(medium, 2 * 4 + 2)
+
+    stimulus.case("dual_off_in_g1")
+    stimulus.enter_dual(medium, 1)
+    stimulus.periods(medium, group_periods(1) + 2)
+    stimulus.period(medium, low_event=("dual", 0))
+    stimulus.periods(medium, 2 * 4 + 1)
+
+    # nsel changed in a G2 gate (rise 8), then in the G1 gate that follows at nsel = 2, then
+    # changed and restored within the one period of a G2 gate at nsel = 0
+    stimulus.case("dual_nsel_mid_gate")
+    stimulus.enter_dual(medium, 1)
+    stimulus.periods(medium, 7)
+    stimulus.period(medium, high_event=("nsel", 2))
+    stimulus.periods(medium, 1 + 9)
+    stimulus.period(medium, low_event=("nsel", 0))
+    stimulus.periods(medium, 2)
+    stimulus.period(medium, high_event=("nsel", 1), low_event=("nsel", 0))
+    stimulus.periods(medium, 1 + 1 + group_periods(0, 2))
+
+    # a group at each nsel, at the shortest period and at 1 MOhm
+    for corner in CORNERS:
+        for row in (table[corner][0], nearest(table[corner], 1e6)):
+            for select in (1, 2, 3, 0):
+                stimulus.case(f"dual_nsel{select}_{corner}_{label(row[0])}")
+                stimulus.enter_dual(row, select)
+                stimulus.periods(row, 1 + group_periods(select))
+
+    # six periods of every row at one period a gate, so each row holds one group
+    for corner in CORNERS:
+        rows = table[corner]
+        stimulus.case(f"dual_sweep_{corner}")
+        stimulus.enter_dual(rows[0], 0)
+        for row in rows:
+            stimulus.periods(row, group_periods(0))
+        stimulus.periods(rows[-1], 1)
+
+    # a group, the next group's G1 gate, its G2 gate at position 1 overflowed, then two groups
+    stimulus.case("dual_overflow")
+    stimulus.enter_dual(large, 0)
+    stimulus.periods(large, 1 + group_periods(0) + 1)
+    stimulus.overflow(large)
+
+    stimulus.case("dual_overflow_resume")
+    stimulus.periods(large, 1 + 1 + group_periods(0, 2))
+
+    # seeded period jitter in groups
+    stimulus.case("dual_jitter")
+    stimulus.enter_dual(medium, 1)
+    stimulus.periods(medium, 1 + group_periods(1, 2), jitter=JITTER)
     return stimulus
 
 
-SUMMARY = ("events", "gates", "overflows", "valids", "checks", "failures")
+SUMMARY = ("lines", "edges", "simulated_us", "gates", "overflows", "valids", "checks", "failures")
 
 
 def parse(log):
@@ -286,8 +379,7 @@ def run(command, folder, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Self-checking counter bench on the model sweep's osc periods.")
-    parser.add_argument("table", nargs="?", type=Path, default=None,
-                        help=f"model sweep CSV (default {TABLE})")
+    parser.add_argument("--table", type=Path, default=ROOT / TABLE, help=f"model sweep CSV (default {TABLE})")
     args = parser.parse_args(argv)
     try:
         folder = os.environ.get("SIGNOFF_DIR")
@@ -295,11 +387,11 @@ def main(argv=None):
             raise BenchError("SIGNOFF_DIR is not set; the bench writes its files only into a run folder")
         folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        table = read_table(args.table if args.table else ROOT / TABLE)
+        table = read_table(args.table)
 
         stimulus = build(table)
         (folder / "counter_tb.stim").write_text(stimulus.text())
-        planned = len(stimulus.events) + 1
+        planned = len(stimulus.lines) + 1
 
         run(["iverilog", "-g2012", "-o", str(folder / "counter_tb.vvp"), "-s", "counter_tb",
              str(RTL), str(TESTBENCH)], folder, "iverilog")
@@ -309,8 +401,8 @@ def main(argv=None):
         seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
         failures, cases, figures = parse(log)
-        if figures["events"] != planned:
-            raise BenchError(f"the testbench read {figures['events']} of {planned} stimulus events")
+        if figures["lines"] != planned:
+            raise BenchError(f"the testbench read {figures['lines']} of {planned} stimulus lines")
         if figures["overflows"] != stimulus.overflows:
             raise BenchError(f"the testbench expected {figures['overflows']} overflows, "
                              f"the stimulus drives {stimulus.overflows}")
@@ -320,7 +412,10 @@ def main(argv=None):
 
     for line in failures:
         print(line)
-    print(f"counter_tb: {len(cases)} cases, {stimulus.now / 1e9:.1f} ms simulated in {seconds:.1f} s of vvp CPU")
+    print(f"counter_tb: {len(cases)} cases, {figures['simulated_us'] / 1e3:.1f} ms simulated "
+          f"in {seconds:.1f} s of vvp CPU")
+    for line in cases:
+        print(line)
     for name in ("gates", "overflows", "valids", "checks"):
         print(f"{name} = {figures[name]}")
     print(f"failures = {figures['failures']}")

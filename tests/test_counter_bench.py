@@ -13,7 +13,7 @@ sys.path.insert(0, str(BENCHES))
 import counter_reset  # noqa: E402
 import counter_tb  # noqa: E402
 
-HEADER = "corner,resistance_ohm,period_ns,high_ns,rf_ohm_hz"
+HEADER = "corner,resistance_ohm,period_ns,high_ns,rf_ohm_hz,period_g2_ns,high_g2_ns"
 CAPS = {"tt": 20e-12, "ss": 22.7e-12, "ff": 18e-12}
 
 
@@ -23,7 +23,9 @@ def table_rows():
         for step in range(21):
             ohms = 10 ** (4 + step / 4)
             period_ns = 4 * ohms * (0.5 * cap - 2e-12) * 1e9
-            rows.append(f"{corner},{ohms:.6g},{period_ns:.6g},{period_ns / 2:.6g},{ohms / period_ns:.6g}")
+            period_g2_ns = 4 * ohms * (0.75 * cap - 2e-12) * 1e9
+            rows.append(f"{corner},{ohms:.6g},{period_ns:.6g},{period_ns / 2:.6g},{ohms / period_ns:.6g},"
+                        f"{period_g2_ns:.6g},{period_g2_ns / 2:.6g}")
     return rows
 
 
@@ -34,17 +36,19 @@ def write_table(path, rows, header=HEADER):
 
 def run_bench(tmp_path, table):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
-    return subprocess.run([sys.executable, str(BENCHES / "counter_tb.py"), str(table)],
+    return subprocess.run([sys.executable, str(BENCHES / "counter_tb.py"), "--table", str(table)],
                           capture_output=True, text=True, cwd=ROOT, env=env)
 
 
 def test_table_skips_comments_and_extra_columns(tmp_path):
     table = counter_tb.read_table(write_table(tmp_path / "sweep.csv", table_rows()))
     assert sorted(table) == ["ff", "ss", "tt"]
-    ohms, period_ps, high_ps = table["tt"][0]
+    ohms, period_ps, high_ps, period_g2_ps, high_g2_ps = table["tt"][0]
     assert ohms == 10e3
     assert period_ps == pytest.approx(320e3)
     assert high_ps == pytest.approx(160e3)
+    assert period_g2_ps == pytest.approx(520e3)
+    assert high_g2_ps == pytest.approx(260e3)
     assert table["ss"][-1][0] == pytest.approx(1e9)
 
 
@@ -66,6 +70,43 @@ def test_table_without_a_column_is_refused(tmp_path):
     path = write_table(tmp_path / "sweep.csv", table_rows(), header=HEADER.replace("high_ns", "duty"))
     with pytest.raises(counter_tb.BenchError):
         counter_tb.read_table(path)
+
+
+@pytest.mark.parametrize("column", ["period_g2_ns", "high_g2_ns"])
+def test_table_without_a_g2_column_is_refused(tmp_path, column):
+    path = write_table(tmp_path / "sweep.csv", table_rows(), header=HEADER.replace(column, "spare"))
+    with pytest.raises(counter_tb.BenchError, match=column):
+        counter_tb.read_table(path)
+
+
+def test_short_g2_phase_is_refused(tmp_path):
+    rows = table_rows()
+    fields = rows[0].split(",")
+    fields[-1] = "40"
+    path = write_table(tmp_path / "sweep.csv", [",".join(fields)] + rows[1:])
+    with pytest.raises(counter_tb.BenchError, match="two clock cycles"):
+        counter_tb.read_table(path)
+
+
+def test_runner_fails_on_table_without_g2_columns(tmp_path):
+    header = HEADER.rsplit(",", 2)[0]
+    path = write_table(tmp_path / "sweep.csv", [row.rsplit(",", 2)[0] for row in table_rows()], header=header)
+    done = run_bench(tmp_path, path)
+    assert done.returncode != 0
+    assert "period_g2_ns" in done.stderr
+    assert "failures" not in done.stdout
+
+
+def test_stimulus_is_read_by_the_testbench_grammar(tmp_path):
+    stimulus = counter_tb.build(counter_tb.read_table(write_table(tmp_path / "sweep.csv", table_rows())))
+    lines = stimulus.text().splitlines()
+    assert lines[0].startswith("start ") and lines[-1] == "end"
+    for line in lines[1:-1]:
+        words = line.split()
+        assert (words[0], len(words)) in {("case", 2), ("row", 5), ("high", 3), ("low", 3), ("period", 3),
+                                          ("overflow", 1)}, line
+    assert stimulus.overflows == 2
+    assert counter_tb.group_periods(3) == 4 * 64 + 2
 
 
 def test_runner_fails_on_garbled_table(tmp_path):
@@ -94,7 +135,9 @@ def test_runner_refuses_to_run_without_signoff_dir(tmp_path):
 
 SUMMARY = """case reset_high valids 4 failures 1
 FAIL reset_high at 13.890625 us: valid with code 75 ovf 0 and no complete gate behind it
-counter_tb events = 10
+counter_tb lines = 10
+counter_tb edges = 24
+counter_tb simulated_us = 31
 counter_tb gates = 4
 counter_tb overflows = 0
 counter_tb valids = 5
@@ -118,6 +161,7 @@ def test_summary_is_read():
     SUMMARY + "VCD info: dumpfile opened\n",
     "ERROR stimulus line 3 unreadable\n" + SUMMARY,
     SUMMARY.replace("counter_tb gates = 4", "counter_tb gates = four"),
+    SUMMARY.replace("counter_tb simulated_us = 31\n", ""),
 ])
 def test_bad_summary_is_refused(log):
     with pytest.raises(counter_tb.BenchError):
@@ -126,22 +170,26 @@ def test_bad_summary_is_refused(log):
 
 RESET = """counter_reset samples = 1829
 counter_reset valids = 14
-counter_reset unknown code 1 valid 0 ovf 0
-counter_reset unknown_outputs = 1
+counter_reset g2_codes = 4
+counter_reset unknown code 1 valid 0 ovf 0 gsel 0 tag_g2 1 tag_pos 0
+counter_reset unknown_outputs = 2
 counter_reset end
 """
 
 
 def test_reset_summary_is_read():
     figures, ports = counter_reset.parse(RESET)
-    assert figures["unknown_outputs"] == 1 and ports["code"] == 1
+    assert figures["unknown_outputs"] == 2 and ports["code"] == 1 and ports["tag_g2"] == 1
 
 
 @pytest.mark.parametrize("log", [
     RESET.replace("counter_reset end\n", ""),
-    RESET.replace("counter_reset unknown_outputs = 1", "counter_reset unknown_outputs = 0"),
+    RESET.replace("counter_reset unknown_outputs = 2", "counter_reset unknown_outputs = 1"),
     RESET.replace("counter_reset samples = 1829", "counter_reset samples = 0"),
-    RESET.replace("counter_reset unknown code 1 valid 0 ovf 0\n", ""),
+    RESET.replace("counter_reset g2_codes = 4", "counter_reset g2_codes = 0"),
+    RESET.replace("counter_reset g2_codes = 4\n", ""),
+    RESET.replace("counter_reset unknown code 1 valid 0 ovf 0 gsel 0 tag_g2 1 tag_pos 0\n", ""),
+    RESET.replace(" gsel 0 tag_g2 1 tag_pos 0", ""),
     "x" + RESET,
 ])
 def test_bad_reset_summary_is_refused(log):
