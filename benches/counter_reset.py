@@ -11,7 +11,8 @@ sys.dont_write_bytecode = True
 from counter_tb import RTL, BenchError, run  # noqa: E402
 
 TESTBENCH = Path(__file__).resolve().parent / "counter_reset.sv"
-SUMMARY = ("samples", "valids", "unknown_outputs")
+SUMMARY = ("samples", "valids", "g2_codes", "unknown_outputs")
+PORTS = ("code", "valid", "ovf", "gsel", "tag_g2", "tag_pos")
 
 
 def parse(log):
@@ -25,9 +26,9 @@ def parse(log):
         if line == "counter_reset end":
             ended = True
             continue
-        match = re.fullmatch(r"counter_reset unknown code ([01]) valid ([01]) ovf ([01])", line)
+        match = re.fullmatch(r"counter_reset unknown " + " ".join(rf"{port} ([01])" for port in PORTS), line)
         if match and ports is None:
-            ports = dict(zip(("code", "valid", "ovf"), (int(flag) for flag in match.groups())))
+            ports = dict(zip(PORTS, (int(flag) for flag in match.groups())))
             continue
         match = re.fullmatch(r"counter_reset (\w+) = (\d+)", line)
         if not match or match.group(1) not in SUMMARY or match.group(1) in figures:
@@ -40,6 +41,8 @@ def parse(log):
         raise BenchError(f"the testbench printed no {', '.join(absent or ['list of unknown ports'])}")
     if figures["samples"] == 0:
         raise BenchError("the testbench took no sample")
+    if figures["g2_codes"] == 0:
+        raise BenchError("the testbench saw no code at G2, so the two-threshold mode went untested")
     if figures["unknown_outputs"] != sum(ports.values()):
         raise BenchError("the count of unknown outputs disagrees with the ports listed")
     return figures, ports
@@ -64,6 +67,7 @@ def main():
     print(f"counter_reset: outputs with unknown bits: {', '.join(unknown) if unknown else 'none'}")
     print(f"samples = {figures['samples']}")
     print(f"valids = {figures['valids']}")
+    print(f"g2_codes = {figures['g2_codes']}")
     print(f"unknown_outputs = {figures['unknown_outputs']}")
     return 0
 
