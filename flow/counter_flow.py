@@ -34,7 +34,8 @@ sta::set_recovery_removal_checks_enabled 1
 set_timing_derate -early -cell_delay -net_delay 0.95
 set_timing_derate -late -cell_delay -net_delay 1.05
 
-# an output pin with no net (dummy clock loads, spare tie outputs) needs no parasitics
+# an output pin with no net (dummy clock loads, spare tie outputs) needs no parasitics, and
+# neither does one whose net has no load (an adder output that synthesis left unread)
 sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
@@ -42,7 +43,14 @@ puts $annotation
 set missing 0
 foreach name [regexp -all -inline -line {^ \S+$} $annotation] {
     set pin [get_pins -quiet [string trim $name]]
-    if {$pin eq "" || [get_nets -quiet -of_objects $pin] ne "NULL"} { incr missing }
+    if {$pin eq ""} { incr missing; continue }
+    set net [get_nets -quiet -of_objects $pin]
+    if {$net eq "NULL"} { continue }
+    if {[llength [get_pins -quiet -of_objects $net]] == 1 && [llength [get_ports -quiet -of_objects $net]] == 0} {
+        puts "no load on [get_full_name $net], driven by [string trim $name]"
+        continue
+    }
+    incr missing
 }
 regexp {Found (\d+) partially unannotated} $annotation -> partial
 
