@@ -142,7 +142,8 @@ module rdc_counter #(
                     count   <= {{(WIDTH - 1){1'b0}}, 1'b1};
                 end
             end else if (rise && last_period && !(dual_used && overflow)) begin
-                // a gate that ends on the last count reads all ones, the overflow code
+                // A gate that ends on the last count reads all ones, the overflow code. In the
+                // two-threshold mode it takes the overflow branch instead, so that the group restarts.
                 code     <= count;
                 valid    <= 1'b1;
                 ovf      <= overflow;
