@@ -343,7 +343,7 @@ def parse(log):
             failures.append(line)
         elif line.startswith("ERROR "):
             raise BenchError(f"the testbench stopped: {line[6:]}")
-        elif re.fullmatch(r"case \S+ valids \d+ failures \d+", line):
+        elif re.fullmatch(r"case \S+ valids \d+ checks \d+ failures \d+", line):
             cases.append(line)
         elif line == "counter_tb end":
             ended = True

@@ -49,11 +49,13 @@ module counter_tb;
 
     string case_names[$];
     int    case_valids[$];
+    int    case_checks[$];
     int    case_failures[$];
     int    current = 0;
 
     task automatic check(input bit ok, input int which, input longint at, input string text);
         checks++;
+        case_checks[which]++;
         if (!ok) begin
             failures++;
             case_failures[which]++;
@@ -500,6 +502,7 @@ module counter_tb;
 
         case_names.push_back("start");
         case_valids.push_back(0);
+        case_checks.push_back(0);
         case_failures.push_back(0);
 
         if (!$value$plusargs("stimulus=%s", path))
@@ -526,6 +529,7 @@ module counter_tb;
                     stop($sformatf("stimulus line %0d has no case name", lines));
                 case_names.push_back(text);
                 case_valids.push_back(0);
+                case_checks.push_back(0);
                 case_failures.push_back(0);
                 current = case_names.size() - 1;
             end else if (op == "row") begin
@@ -564,7 +568,8 @@ module counter_tb;
                 report_missing($time + 1);
                 check(valid === 1'b0 && valid_rose < 0, current, $time, "valid still high at the end");
                 foreach (case_names[i])
-                    $display("case %s valids %0d failures %0d", case_names[i], case_valids[i], case_failures[i]);
+                    $display("case %s valids %0d checks %0d failures %0d", case_names[i], case_valids[i],
+                             case_checks[i], case_failures[i]);
                 $display("counter_tb lines = %0d", lines);
                 $display("counter_tb edges = %0d", events);
                 $display("counter_tb simulated_us = %0d", $time / 1000000);

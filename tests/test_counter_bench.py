@@ -133,7 +133,7 @@ def test_runner_refuses_to_run_without_signoff_dir(tmp_path):
         assert "=" not in done.stdout
 
 
-SUMMARY = """case reset_high valids 4 failures 1
+SUMMARY = """case reset_high valids 4 checks 20 failures 1
 FAIL reset_high at 13.890625 us: valid with code 75 ovf 0 and no complete gate behind it
 counter_tb lines = 10
 counter_tb edges = 24
@@ -162,6 +162,7 @@ def test_summary_is_read():
     "ERROR stimulus line 3 unreadable\n" + SUMMARY,
     SUMMARY.replace("counter_tb gates = 4", "counter_tb gates = four"),
     SUMMARY.replace("counter_tb simulated_us = 31\n", ""),
+    SUMMARY.replace("valids 4 checks 20 failures 1", "valids 4 failures 1"),
 ])
 def test_bad_summary_is_refused(log):
     with pytest.raises(counter_tb.BenchError):
