@@ -4,6 +4,7 @@ rdc channel with a shorted or an open sensor, counter at one period
 .include "$ROOT/benches/gsel_static.inc"
 
 .param rsen=100 tstop=20u fclk=32meg trel=2u
+.param gate_bit1=0 gate_bit0=0 dual_mode=0
 .csparam half={vdd / 2} tstop={tstop} trel={trel}
 
 .include "$ROOT/benches/counter_cosim.inc"
