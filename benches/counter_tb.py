@@ -27,6 +27,7 @@ PERIODS = {0: 1, 1: 4, 2: 16, 3: 64}
 GAP_PS = 8 * CLOCK_PS
 SEED = 1
 JITTER = 0.03
+PARTS = ("short", "long")
 
 
 class BenchError(Exception):
@@ -155,7 +156,11 @@ class Stimulus:
         return "\n".join(self.lines + ["end"]) + "\n"
 
 
-def build(table, seed=SEED):
+def build(table, part="short", seed=SEED):
+    """The stimulus of one part: the short cases, or the long ones (every row of the table and the
+    overflows), each part after the same release from reset."""
+    if part not in PARTS:
+        raise BenchError(f"no part {part!r}; the parts are {', '.join(PARTS)}")
     stimulus = Stimulus(seed)
     tt = table["tt"]
     medium = nearest(tt, 100e3)
@@ -166,6 +171,8 @@ def build(table, seed=SEED):
     stimulus.periods(medium, 3)
     stimulus.period(medium, high_event=("rst", 1))
     stimulus.periods(medium, 5)
+    if part == "long":
+        return long_cases(stimulus, table, large)
 
     stimulus.case("reset_low")
     stimulus.period(medium, low_event=("rst", 0))
@@ -192,31 +199,6 @@ def build(table, seed=SEED):
     stimulus.period(large, high_event=("nsel", 1))
     stimulus.period(large, low_event=("rst", 1))
     stimulus.periods(large, 2 * 4 + 1)
-
-    # three periods of every row at one period a gate
-    for corner in CORNERS:
-        rows = table[corner]
-        stimulus.case(f"sweep_{corner}")
-        stimulus.period(rows[0], low_event=("nsel", 0))
-        for row in rows:
-            stimulus.periods(row, 3)
-
-    # 16 periods of the ss 1 GOhm row, cut short once the count has run out
-    stimulus.case("overflow")
-    slowest = table["ss"][-1]
-    if 16 * slowest[1] < (FULL + 64) * CLOCK_PS:
-        raise BenchError(f"16 periods of {slowest[1] / 1e6:.6g} us at ss, {slowest[0]:g} ohm, "
-                         "stay below the counter's full scale, so the overflow case can't run")
-    stimulus.period(table["ss"][0], low_event=("nsel", 2))
-    clear = (FULL - 2) * CLOCK_PS - 5 * GAP_PS
-    count = 0
-    while (count + 1) * slowest[1] < clear:
-        count += 1
-    stimulus.periods(slowest, count)
-    stimulus.overflow(slowest)
-
-    stimulus.case("overflow_resume")
-    stimulus.periods(table["ss"][0], 2 * 16 + 1)
 
     # each nsel at the shortest period and at 1 MOhm
     for corner in CORNERS:
@@ -303,6 +285,39 @@ def build(table, seed=SEED):
                 stimulus.enter_dual(row, select)
                 stimulus.periods(row, 1 + group_periods(select))
 
+    # seeded period jitter in groups
+    stimulus.case("dual_jitter")
+    stimulus.enter_dual(medium, 1)
+    stimulus.periods(medium, 1 + group_periods(1, 2), jitter=JITTER)
+    return stimulus
+
+
+def long_cases(stimulus, table, large):
+    # three periods of every row at one period a gate
+    for corner in CORNERS:
+        rows = table[corner]
+        stimulus.case(f"sweep_{corner}")
+        stimulus.period(rows[0], low_event=("nsel", 0))
+        for row in rows:
+            stimulus.periods(row, 3)
+
+    # 16 periods of the ss 1 GOhm row, cut short once the count has run out
+    stimulus.case("overflow")
+    slowest = table["ss"][-1]
+    if 16 * slowest[1] < (FULL + 64) * CLOCK_PS:
+        raise BenchError(f"16 periods of {slowest[1] / 1e6:.6g} us at ss, {slowest[0]:g} ohm, "
+                         "stay below the counter's full scale, so the overflow case can't run")
+    stimulus.period(table["ss"][0], low_event=("nsel", 2))
+    clear = (FULL - 2) * CLOCK_PS - 5 * GAP_PS
+    count = 0
+    while (count + 1) * slowest[1] < clear:
+        count += 1
+    stimulus.periods(slowest, count)
+    stimulus.overflow(slowest)
+
+    stimulus.case("overflow_resume")
+    stimulus.periods(table["ss"][0], 2 * 16 + 1)
+
     # six periods of every row at one period a gate, so each row holds one group
     for corner in CORNERS:
         rows = table[corner]
@@ -321,10 +336,6 @@ def build(table, seed=SEED):
     stimulus.case("dual_overflow_resume")
     stimulus.periods(large, 1 + 1 + group_periods(0, 2))
 
-    # seeded period jitter in groups
-    stimulus.case("dual_jitter")
-    stimulus.enter_dual(medium, 1)
-    stimulus.periods(medium, 1 + group_periods(1, 2), jitter=JITTER)
     return stimulus
 
 
@@ -380,6 +391,8 @@ def run(command, folder, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Self-checking counter bench on the model sweep's osc periods.")
     parser.add_argument("--table", type=Path, default=ROOT / TABLE, help=f"model sweep CSV (default {TABLE})")
+    parser.add_argument("--part", default="short", help="short: the cases of the logic; long: every row of the "
+                                                        "table and the overflows")
     args = parser.parse_args(argv)
     try:
         folder = os.environ.get("SIGNOFF_DIR")
@@ -389,7 +402,7 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         table = read_table(args.table)
 
-        stimulus = build(table)
+        stimulus = build(table, args.part)
         (folder / "counter_tb.stim").write_text(stimulus.text())
         planned = len(stimulus.lines) + 1
 
@@ -412,7 +425,7 @@ def main(argv=None):
 
     for line in failures:
         print(line)
-    print(f"counter_tb: {len(cases)} cases, {figures['simulated_us'] / 1e3:.1f} ms simulated "
+    print(f"counter_tb {args.part}: {len(cases)} cases, {figures['simulated_us'] / 1e3:.1f} ms simulated "
           f"in {seconds:.1f} s of vvp CPU")
     for line in cases:
         print(line)
