@@ -21,11 +21,11 @@ FLOOR = 0.1e-9
 
 # shares of the nominal period: edges before SETTLE are the start settling, a level shorter
 # than SHORTEST is a runt, and the fine-step windows reach REACH either side of a reversal, or
-# REACH_STEPS fine steps where that is more; the coarse pass's reversals lie within a few
-# thousandths of that reach of the fine pass's (2.4 ns of 32 ns at 1 MOhm, 0.46 ns of 5 ns at 10 kOhm)
+# REACH_STEPS fine steps where that is more. The coarse pass's reversals can lie up to about two of
+# its steps from the fine pass's at 100 MOhm (5.7 us at ff), and much closer below (2.4 ns at 1 MOhm).
 SETTLE = 1 / 20
 SHORTEST = 1 / 10
-REACH = 1 / 1000
+REACH = 1 / 250
 REACH_STEPS = 50
 
 
