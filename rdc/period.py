@@ -107,6 +107,24 @@ def reversals(times, values, level):
     return sorted(found)
 
 
+def debounce(found, shortest):
+    """The reversals with every level shorter than shortest taken out with both its edges.
+
+    The coarse pass can split a reversal that its step does not resolve, most of all when gsel
+    changes the threshold during a decision that the coarse step draws out; the fine pass that
+    follows resolves it, and refuse_runts still holds the fine pass to whole levels.
+    """
+    kept = list(found)
+    index = 1
+    while index < len(kept):
+        if kept[index][0] - kept[index - 1][0] < shortest and index + 1 < len(kept):
+            del kept[index:index + 2]
+            index = max(1, index - 1)
+        else:
+            index += 1
+    return kept
+
+
 def refuse_runts(found, after, shortest):
     """Fail on any level, after the given time, that lasts less than shortest.
 
@@ -415,7 +433,8 @@ def main(argv=None):
             print("error: the tail must be positive", file=sys.stderr)
             return 1
         try:
-            found = reversals(*run_coarse(args.deck, args.wave, args.stop, args.period), args.level)
+            found = debounce(reversals(*run_coarse(args.deck, args.wave, args.stop, args.period), args.level),
+                             SHORTEST * args.period)
             window = reach(args.period, args.resistance)
             stop = fine_stop(found, args.stop, window, args.after, args.tail)
             pairs = marks(found, window, fine_step(args.resistance), stop)
@@ -432,7 +451,7 @@ def main(argv=None):
                 print(f"{args.name}_{edge} = {period(times, values, args.level, edge, args.skip):.9e}")
         elif args.command == "marks":
             args.out.unlink(missing_ok=True)
-            found = reversals(times, values, args.level)
+            found = debounce(reversals(times, values, args.level), SHORTEST * args.period)
             stop = args.stop
             window = reach(args.period, args.resistance)
             if args.through_rise is not None:

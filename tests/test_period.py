@@ -343,3 +343,13 @@ def test_command_line_marks_through_a_rise(tmp_path):
     done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
                "--out", raw, "--through-rise", 9)
     assert done.returncode != 0 and not raw.exists()
+
+
+def test_debounce_takes_out_a_split_reversal_with_both_its_edges():
+    found = [(1e-6, "fall"), (2e-6, "rise"), (2.01e-6, "fall"), (2.02e-6, "rise"), (3e-6, "fall"), (4e-6, "rise")]
+    assert period.debounce(found, 0.1e-6) == [(1e-6, "fall"), (2e-6, "rise"), (3e-6, "fall"), (4e-6, "rise")]
+    # a runt at the very end has no edge after it to pair with, and stays for refuse_runts to find
+    tail = found[:2] + [(2.01e-6, "fall")]
+    assert period.debounce(tail, 0.1e-6) == tail
+    # whole levels are kept as they are
+    assert period.debounce(found[:2] + found[4:], 0.1e-6) == found[:2] + found[4:]
