@@ -333,27 +333,57 @@ def split_counter(text, probe="osc"):
     return "\n".join(line for line, kept in zip(lines, keep) if kept) + "\n"
 
 
-def coarse_deck(text, stop, step, largest, wave, probe="osc"):
-    """The channel alone, with a control block that runs the coarse transient and writes the probe."""
+def strip_control(text):
+    """The run deck without its .control block and its closing .end, everything else kept."""
+    lines, joined = logical_lines(text)
+    keep = [True] * len(lines)
+    depth, control = 0, False
+    for first, last, body in joined[1:]:
+        word = body.split()[0].lower() if body.split() else ""
+        drop = False
+        if control:
+            drop = True
+            control = word != ".endc"
+        elif word == ".control":
+            drop = control = True
+        elif word.startswith(".subckt"):
+            depth += 1
+        elif word.startswith(".ends"):
+            depth -= 1
+        elif word == ".end" and depth == 0:
+            drop = True
+        if drop:
+            keep[first:last + 1] = [False] * (last - first + 1)
+    if control:
+        raise DeckError("a .control block without its .endc")
+    return "\n".join(line for line, kept in zip(lines, keep) if kept) + "\n"
+
+
+def coarse_deck(text, stop, step, largest, wave, probe="osc", keep_counter=False):
+    """The channel alone, or with keep_counter the whole deck, with a control block that runs the
+    coarse transient and writes the probe."""
     control = [".control", "set num_threads=1", f"save v({probe})",
                f"tran {step:.6e} {stop:.6e} 0 {largest:.6e}", f"wrdata {wave} v({probe})", ".endc", ".end"]
-    return split_counter(text, probe) + "\n".join(control) + "\n"
+    body = strip_control(text) if keep_counter else split_counter(text, probe)
+    return body + "\n".join(control) + "\n"
 
 
-def fine_stop(found, stop, reach, after=None, tail=None):
-    """End of the fine pass: stop, or with after and tail the close of the first gate plus reach and tail.
-
-    The gate runs from the first rise after the given time to the next rise, as in cycle with first_rise.
-    """
+def fine_stop(found, stop, reach, after=None, tail=None, gates=1):
+    """End of the fine pass: stop, or with after and tail the close of the last of the given number of
+    whole cycles from the first rise after the given time, plus reach and tail."""
     if after is None or tail is None:
         return stop
     if tail <= 0:
         raise ValueError("the tail must be positive")
-    start, length = cycle(found, after, first_rise=True)
-    return min(stop, start + length + reach + tail)
+    if gates < 1:
+        raise ValueError("the fine pass needs at least one whole cycle")
+    rises = [time for time, edge in found if edge == "rise" and time > after]
+    if len(rises) < gates + 1:
+        raise WaveformError(f"{len(rises)} rising edges after {after:.6e} s; {gates} whole cycles need {gates + 1}")
+    return min(stop, rises[gates] + reach + tail)
 
 
-def run_coarse(deck, wave, stop, period, simulator="ngspice"):
+def run_coarse(deck, wave, stop, period, simulator="ngspice", keep_counter=False):
     """Run the coarse pass of a run deck in its own ngspice process, and read the probe's waveform.
 
     The pass runs in the deck's folder, where it writes coarse.sp, coarse.log and the waveform
@@ -369,7 +399,7 @@ def run_coarse(deck, wave, stop, period, simulator="ngspice"):
     wave.unlink(missing_ok=True)
     largest = period / 1000
     (folder / "coarse.sp").write_text(coarse_deck(deck.read_text(errors="replace"), stop, largest / 10, largest,
-                                                  wave.name))
+                                                  wave.name, keep_counter=keep_counter))
     with open(folder / "coarse.log", "w") as log:
         done = subprocess.run([simulator, "-b", "coarse.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     errors = [line for line in (folder / "coarse.log").read_text(errors="replace").splitlines()
@@ -414,13 +444,23 @@ def main(argv=None):
     coarse.add_argument("--out", type=Path, required=True, help="raw file that holds the vector marks")
     coarse.add_argument("--after", type=float, help="the gate opens at the first rise after this, s")
     coarse.add_argument("--tail", type=float, help="time the fine pass runs on after the gate closes, s")
+    coarse.add_argument("--keep-counter", action="store_true", help="run the coarse pass with the counter, "
+                                                                     "where the counter drives the channel")
+    coarse.add_argument("--gates", type=int, default=1, help="the fine pass ends after this many whole cycles "
+                                                             "from the first rise after --after")
 
-    for command in (edges, window, single):
+    listed = commands.add_parser("rises", help="rising edges after a time, refusing runts and unresolved reversals")
+    listed.add_argument("--after", type=float, required=True, help="edges before this time are left out, s")
+    listed.add_argument("--count", type=int, required=True, help="how many rising edges to print")
+    listed.add_argument("--reference", type=Path, required=True, help="waveform whose reversals placed the fine steps")
+    listed.add_argument("--resistance", type=float, required=True, help="sensor, ohm; sets the windows' reach")
+
+    for command in (edges, window, single, listed):
         command.add_argument("file", type=Path)
         command.add_argument("--column", type=int, default=0, help="which saved vector, from 0")
-    for command in (edges, window, single, coarse):
+    for command in (edges, window, single, coarse, listed):
         command.add_argument("--level", type=float, required=True)
-    for command in (window, single, coarse):
+    for command in (window, single, coarse, listed):
         command.add_argument("--period", type=float, required=True, help="nominal period, s")
     args = parser.parse_args(argv)
 
@@ -433,10 +473,11 @@ def main(argv=None):
             print("error: the tail must be positive", file=sys.stderr)
             return 1
         try:
-            found = debounce(reversals(*run_coarse(args.deck, args.wave, args.stop, args.period), args.level),
+            found = debounce(reversals(*run_coarse(args.deck, args.wave, args.stop, args.period,
+                                                   keep_counter=args.keep_counter), args.level),
                              SHORTEST * args.period)
             window = reach(args.period, args.resistance)
-            stop = fine_stop(found, args.stop, window, args.after, args.tail)
+            stop = fine_stop(found, args.stop, window, args.after, args.tail, args.gates)
             pairs = marks(found, window, fine_step(args.resistance), stop)
             write_raw(args.out, "marks", pairs)
         except (ValueError, OSError) as error:
@@ -469,8 +510,14 @@ def main(argv=None):
                     raise ValueError("--reference needs --resistance, which sets the windows' reach")
                 reference = reversals(*read_wrdata(args.reference, args.column), args.level)
                 refuse_unresolved(found, reference, checked, reach(args.period, args.resistance))
-            start, length = cycle(found, after, args.first_rise)
-            print(f"{start:.12e} {length:.12e}")
+            if args.command == "rises":
+                rises = [time for time, edge in found if edge == "rise" and time > args.after]
+                if len(rises) < args.count:
+                    raise WaveformError(f"{len(rises)} rising edges after {args.after:.6e} s; {args.count} asked for")
+                print(" ".join(f"{time:.12e}" for time in rises[:args.count]))
+            else:
+                start, length = cycle(found, after, args.first_rise)
+                print(f"{start:.12e} {length:.12e}")
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

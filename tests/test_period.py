@@ -353,3 +353,37 @@ def test_debounce_takes_out_a_split_reversal_with_both_its_edges():
     assert period.debounce(tail, 0.1e-6) == tail
     # whole levels are kept as they are
     assert period.debounce(found[:2] + found[4:], 0.1e-6) == found[:2] + found[4:]
+
+
+def test_fine_stop_closes_after_the_last_of_several_gates():
+    found = [(t, "rise") for t in (1e-6, 3e-6, 5e-6, 7e-6)] + [(t, "fall") for t in (2e-6, 4e-6, 6e-6)]
+    found.sort()
+    assert period.fine_stop(found, 20e-6, 1e-8, after=0.5e-6, tail=1e-7, gates=3) == pytest.approx(7e-6 + 1.1e-7)
+    with pytest.raises(period.WaveformError):
+        period.fine_stop(found, 20e-6, 1e-8, after=0.5e-6, tail=1e-7, gates=4)
+    with pytest.raises(ValueError):
+        period.fine_stop(found, 20e-6, 1e-8, after=0.5e-6, tail=1e-7, gates=0)
+
+
+def test_strip_control_keeps_the_counter():
+    text = DECK.read_text()
+    kept = period.strip_control(text)
+    assert ".control" not in kept and ".endc" not in kept
+    assert "aadc" in kept and "aclock" in kept and "xsource osc source" in kept
+    assert kept.splitlines()[0] == text.splitlines()[0]
+    with pytest.raises(period.DeckError):
+        period.strip_control("title\n.control\nop\n")
+
+
+def test_command_line_rises_lists_the_rising_edges(tmp_path):
+    done = run("rises", WAVE, "--level", 0.9, "--period", PERIOD, "--after", 1e-6, "--count", 3,
+               "--reference", WAVE, "--resistance", 1e6)
+    assert done.returncode == 0, done.stderr
+    rises = [float(word) for word in done.stdout.split()]
+    assert rises == pytest.approx([0.5e-6 + PERIOD, 0.5e-6 + 2 * PERIOD, 0.5e-6 + 3 * PERIOD], rel=1e-4)
+    done = run("rises", WAVE, "--level", 0.9, "--period", PERIOD, "--after", 1e-6, "--count", 9,
+               "--reference", WAVE, "--resistance", 1e6)
+    assert done.returncode != 0 and done.stdout == ""
+    done = run("rises", SPLIT, "--level", 0.9, "--period", PERIOD, "--after", 0, "--count", 2,
+               "--reference", SPLIT, "--resistance", 1e6)
+    assert done.returncode != 0 and done.stdout == ""
