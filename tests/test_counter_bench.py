@@ -98,14 +98,24 @@ def test_runner_fails_on_table_without_g2_columns(tmp_path):
 
 
 def test_stimulus_is_read_by_the_testbench_grammar(tmp_path):
-    stimulus = counter_tb.build(counter_tb.read_table(write_table(tmp_path / "sweep.csv", table_rows())))
-    lines = stimulus.text().splitlines()
-    assert lines[0].startswith("start ") and lines[-1] == "end"
-    for line in lines[1:-1]:
-        words = line.split()
-        assert (words[0], len(words)) in {("case", 2), ("row", 5), ("high", 3), ("low", 3), ("period", 3),
-                                          ("overflow", 1)}, line
-    assert stimulus.overflows == 2
+    table = counter_tb.read_table(write_table(tmp_path / "sweep.csv", table_rows()))
+    cases = {}
+    for part in counter_tb.PARTS:
+        stimulus = counter_tb.build(table, part)
+        lines = stimulus.text().splitlines()
+        assert lines[0].startswith("start ") and lines[-1] == "end"
+        for line in lines[1:-1]:
+            words = line.split()
+            assert (words[0], len(words)) in {("case", 2), ("row", 5), ("high", 3), ("low", 3), ("period", 3),
+                                              ("overflow", 1)}, line
+        cases[part] = [line.split()[1] for line in lines if line.startswith("case ")]
+        assert stimulus.overflows == {"short": 0, "long": 2}[part]
+    # both parts start from the same release, and share no other case
+    assert cases["short"][0] == cases["long"][0] == "reset_high"
+    assert not set(cases["short"][1:]) & set(cases["long"][1:])
+    assert {"overflow", "dual_overflow", "sweep_tt", "dual_sweep_ff"} <= set(cases["long"])
+    with pytest.raises(counter_tb.BenchError):
+        counter_tb.build(table, "middle")
     assert counter_tb.group_periods(3) == 4 * 64 + 2
 
 
