@@ -355,3 +355,82 @@ on the summing node (the metal5 sheet, since removed) the node had not settled t
 and Rz by then, and Rz read 1074 Ohm at ff against 1166 Ohm read later, 10 % low and near the row's
 lower bound. The first reading point moved to 10.5 ns, where a 15.5 ns point reads the same to 1 Ohm
 (``signoff sim`` of the bench with the point moved, tt and ff).
+
+Stretch range at 10 kOhm
+------------------------
+
+The stretch row lin10k read -8.70 % at ss and +2.15 % at ff (signoff run on the core before these
+changes). The residual loop delay is the sum of the comparator's and the buffer's delays and the
+summing node's excursion, less Rz·Ceff. At 10 kOhm the model bench put the comparator's delay at
+11.3 ns at ss against 5.7 ns at ff and the buffer's at 8.1 ns against 2.1 ns, because both are set
+by slewing currents that the constant-gm bias gives at about 0.6 of typical at ss, -40 C, while
+Rz·Ceff moves only with the poly and MIM corners (35.8 ns at ss, 23.7 ns at ff). A one-point trim can
+centre that spread but not remove it. Three changes were run (lin10k, extracted core, ss and ff):
+
+1. Rz from 4.44 to 5.11 um (1.30 to 1.46 kOhm), to centre the spread: -5.60 % at ss, +5.59 % at ff.
+2. The buffer's tail from 40 to 60 uA, with Rz at 4.77 um: -5.42 % at ss, +4.62 % at ff. The faster
+   slew raised the buffer's gain-bandwidth, and its phase margin with a 4 pF sensor shunt fell to
+   54.1 degrees at ss, below the 55 of pm_buf_cp.
+3. The buffer's tail at 60 uA and the comparator's bias from 5 to 7.5 uA, with Rz at 4.60 um: -4.32 %
+   at ss, +4.99 % at ff. The buffer's nulling resistors then went from 2.9 to 4.6 kOhm, which moves
+   the Miller zero down to where its lead restores the margin (59.2 degrees at ss with 4 pF), and Rz
+   to 4.51 um centred the result: -4.50 % at ss, +2.01 % at tt, +4.56 % at ff.
+
+The third is kept. It costs 44 uA of typical supply current (350 uA against 306 uA, idd bench at tt),
+and every other row holds. The switch block's second threshold later added about 0.3 % at ss (next
+entry).
+
+Threshold select in series with the tap
+---------------------------------------
+
+The second threshold reaches vth through a transmission gate that gsel sets, in series with the
+switch that q sets. At G1 the high tap sits at 1.1 V, where the select's NMOS barely conducts and its
+w = 0.42 um PMOS carries the level alone, so vth's source resistance rose from 45 to 64 kOhm (.tf of
+rdc_sw) and lin10k moved from 1.09 to 1.28 % at tt and from 8.70 to 9.01 % at ss on the core before
+the three changes above. A select PMOS of w = 1 um cut it to 53 kOhm and gave 1.19 % at tt in a trial
+copy. The sizes were kept, because the row holds at every corner with them (-4.85 % at ss).
+
+gsel raised on the start's settling
+-----------------------------------
+
+In one of three mismatch samples the comparator chattered for 20 ns after the start from .ic, and
+the bench's gsel drive, which counted every rising edge of osc, took that chatter for the first
+period. gsel then rose one period early, the 1 MOhm period was taken across the change, and the
+capacitance read-out gave -9.7 pF. The drive now counts only edges after a twentieth of the nominal
+period, as the period benches do, and the sample reads 2.02 pF.
+
+Split reversal in the coarse pass
+---------------------------------
+
+At ff and 100 MOhm the linearity bench stopped with a single rising edge where it needed two. The
+coarse pass, whose step there is 3.2 us, had not resolved the comparator's decision when gsel
+changed the threshold 60 ns after the osc edge, and it reversed twice within 0.1 us. The runt counted
+as a rising edge, so the fine pass was told to end one period early. Levels shorter than a tenth of
+the period are now taken out of the coarse pass's reversals before the windows and the end of the
+fine pass are set. The fine pass still refuses any such level.
+
+Fine-step windows
+-----------------
+
+The fine pass held the step to the comparator's decision for a hundredth of the period either side
+of every reversal, and those windows took four fifths of its steps (51,400 points for 5 periods at
+1 MOhm, tt). The coarse pass's reversals lie 0.4 to 2.4 ns from the fine pass's at 1 MOhm, 0.5 ns
+at 10 kOhm, but up to 5.7 us at 100 MOhm and ff, about two of its steps. The windows now reach a
+250th of the period or 50 fine steps, whichever is more, and a fine-pass reversal outside every
+window still fails the run. At 1 MOhm the fine pass took 10,400 points for the same result to six
+digits, and the linearity bench at tt 204 s instead of 525 s.
+
+Loop-gain bench's copy of Rz
+----------------------------
+
+The op-amp's loop-gain bench rebuilds the integrator around the op-amp drawn alone, with its own Rz.
+When Rz was lengthened to 5.11 um in the core, pm_ota with a 4 pF shunt at first read the old 57.5
+degrees, since the bench still held 4.44 um; with the bench's Rz at 5.11 um it read 56.7 degrees.
+tests/test_bench_copies.py now holds the Rz and C of the loop-gain and drive benches to the core's.
+
+Switch bench's divider ratio
+----------------------------
+
+sw_settle printed g_lo through an expression that took vcm as a node vector, so ngspice printed a
+table of 12,000 rows and no figure. It now measures vcm at the end of each half and prints g_lo for
+both thresholds (-0.500 and -0.750 at tt).
