@@ -17,6 +17,11 @@ settled ramp, not of vout itself, which the comparator's own decision kicks by a
 With every extra term at zero, trip points at vcm +- G*va and both drive amplitudes at va,
 T = t_fall + t_rise = 4*R*(G*C - Cp).
 
+The same halves give the period at the second threshold (gsel high, G2 = 0.75) with the taps, trip
+points and comparator delays at the G2 levels; every other term is the loop's own and is shared. In
+the two-threshold reading T(G2) - T(G1) = 4*R*C*(G2 - G1), and after a trim at 1 MOhm that gives
+K = C*(G2 - G1), the shunt is read as Cp = G1/(G2 - G1)*K - T(G1)/(4*R).
+
 The noise terms are estimates: ngspice's .noise gives the spectrum S(f) between vout and the
 threshold vth with the loop held at its operating point, and the comparator's own input-referred
 spectrum. The integrator keeps each crossing's error, so a crossing inside a gate moves both halves
@@ -40,8 +45,10 @@ from pathlib import Path
 
 CLOCK = 32e6
 FULL_SCALE = 2**24 - 1
-GATES = {0: 1, 1: 4, 2: 16}
+GATES = {0: 1, 1: 4, 2: 16, 3: 64}
 DESIGN_RATIO = 0.5
+SECOND_RATIO = 0.75
+TRIM = 1e6
 SWEEP_DECADES = (1e4, 1e9)
 SWEEP_POINTS_PER_DECADE = 4
 
@@ -103,6 +110,13 @@ class Parameters:
     noise: dict = dataclasses.field(default_factory=dict)   # resistance -> (frequency, total, without sensor)
     comparator_noise: tuple = ()                            # (frequency, input-referred density)
     divider_ratios: tuple = ()                              # (G_hi, G_lo) of each mismatch sample
+    divider_ratios_g2: tuple = ()                           # and at the second threshold
+    tap_hi2: float = None       # divider taps at the second threshold, V
+    tap_lo2: float = None
+    trip_hi2: float = None      # comparator static trip points there, V
+    trip_lo2: float = None
+    delay_rise2: Table = None   # comparator delay against ramp slope there, s
+    delay_fall2: Table = None
 
 
 SCALARS = ("capacitance", "shunt", "ref_cm", "ref_hi", "ref_lo", "tap_hi", "tap_lo", "trip_hi", "trip_lo",
@@ -110,6 +124,7 @@ SCALARS = ("capacitance", "shunt", "ref_cm", "ref_hi", "ref_lo", "tap_hi", "tap_
 BY_RESISTANCE = ("sum_hi", "sum_lo", "level_hi", "level_lo", "buffer_delay_rise", "buffer_delay_fall", "ceff", "excursion_rise",
                  "excursion_fall")
 BY_SLOPE = ("delay_rise", "delay_fall")
+SECOND = ("tap_hi2", "tap_lo2", "trip_hi2", "trip_lo2", "delay_rise2", "delay_fall2")
 
 
 def _number(value, name):
@@ -152,6 +167,13 @@ def from_dict(data):
     for name in ("capacitance", "rz", "opamp_gain"):
         if fields[name] <= 0:
             raise ModelError(f"{name} must be positive")
+
+    # the second threshold's parameters come as a set or not at all
+    given = [name for name in SECOND if name in data]
+    if given and len(given) < len(SECOND):
+        raise ModelError(f"missing G2 parameters: {', '.join(name for name in SECOND if name not in data)}")
+    for name in given:
+        fields[name] = _table(data[name], name) if name.startswith("delay") else _number(data[name], name)
     noise = {}
     for key, spectrum in data.get("noise", {}).items():
         try:
@@ -181,6 +203,14 @@ def from_dict(data):
         if len(high) != len(low) or len(high) < 2 or not all(0 < g < 1 for g in high + low):
             raise ModelError("divider_ratios: expected two equal lists of at least two ratios between 0 and 1")
         fields["divider_ratios"] = tuple(zip(high, low))
+        if "hi2" in entry or "lo2" in entry:
+            try:
+                high2, low2 = (_spectrum(entry[part], "divider_ratios") for part in ("hi2", "lo2"))
+            except (KeyError, TypeError):
+                raise ModelError("divider_ratios: expected hi2 and lo2 together") from None
+            if not len(high2) == len(low2) == len(high) or not all(0 < g < 1 for g in high2 + low2):
+                raise ModelError("divider_ratios: expected hi2 and lo2 of the same samples, between 0 and 1")
+            fields["divider_ratios_g2"] = tuple(zip(high2, low2))
     return Parameters(**fields)
 
 
@@ -199,6 +229,15 @@ def to_dict(params):
     if params.divider_ratios:
         data["divider_ratios"] = {"hi": [g for g, _ in params.divider_ratios],
                                   "lo": [g for _, g in params.divider_ratios]}
+    if params.divider_ratios_g2:
+        data["divider_ratios"].update(hi2=[g for g, _ in params.divider_ratios_g2],
+                                      lo2=[g for _, g in params.divider_ratios_g2])
+    for name in SECOND:
+        value = getattr(params, name)
+        if isinstance(value, Table):
+            data[name] = {"at": list(value.at), "values": list(value.values)}
+        elif value is not None:
+            data[name] = value
     return data
 
 
@@ -211,6 +250,21 @@ def load(path):
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ModelError(f"{path}: not a parameter file ({error})") from None
     return from_dict(data)
+
+
+def at_threshold(params, threshold):
+    """The parameters with the taps, trip points and comparator delays of threshold 1 (gsel low, G1) or
+    2 (gsel high, G2) in the places that the period reads."""
+    if threshold == 1:
+        return params
+    if threshold != 2:
+        raise ValueError(f"threshold is 1 or 2, not {threshold!r}")
+    missing = [name for name in SECOND if getattr(params, name) is None]
+    if missing:
+        raise ModelError(f"the parameter file holds no G2 parameters ({', '.join(missing)})")
+    return dataclasses.replace(params, tap_hi=params.tap_hi2, tap_lo=params.tap_lo2, trip_hi=params.trip_hi2,
+                               trip_lo=params.trip_lo2, delay_rise=params.delay_rise2,
+                               delay_fall=params.delay_fall2)
 
 
 def ramps(params, resistance):
@@ -229,11 +283,11 @@ def ramps(params, resistance):
     return (a1, a2), (i1, i2), (i1 / seen, i2 / seen)
 
 
-def halves(params, resistance):
+def halves(params, resistance, threshold=1):
     """Falling and rising half periods, s, from one q edge to the next."""
-    p = params
+    p = at_threshold(params, threshold)
     sum_hi, sum_lo = p.sum_hi(resistance), p.sum_lo(resistance)
-    (a1, a2), (i1, i2), (s1, s2) = ramps(params, resistance)
+    (a1, a2), (i1, i2), (s1, s2) = ramps(p, resistance)
 
     # comparator delay at the ramp it sees
     d_hi = p.delay_rise(s2)
@@ -254,13 +308,38 @@ def halves(params, resistance):
     return t_fall, t_rise
 
 
-def period(params, resistance):
-    return sum(halves(params, resistance))
+def period(params, resistance, threshold=1):
+    return sum(halves(params, resistance, threshold))
 
 
-def rf(params, resistance):
+def rf(params, resistance, threshold=1):
     """R*f, ohm*Hz."""
-    return resistance / period(params, resistance)
+    return resistance / period(params, resistance, threshold)
+
+
+# two-threshold mode
+
+def rf_dual(params, resistance):
+    """R/(T(G2) - T(G1)), ohm*Hz."""
+    return resistance / (period(params, resistance, 2) - period(params, resistance, 1))
+
+
+def rf_dual_deviation(params, resistance, trim=TRIM):
+    """The two-threshold reading against its value at the trim, %."""
+    return 100 * (rf_dual(params, resistance) / rf_dual(params, trim) - 1)
+
+
+def read_shunt(trim_first, trim_second, first, resistance, trim=TRIM):
+    """Cp read from T(G1) at a resistance, after a trim that gives K = C*(G2 - G1) from both periods at
+    the trim resistance, F."""
+    scale = (trim_second - trim_first) / (4 * trim)
+    return DESIGN_RATIO / (SECOND_RATIO - DESIGN_RATIO) * scale - first / (4 * resistance)
+
+
+def cp_read(params, resistance, trim=TRIM):
+    """Cp as the model's periods read it after the trim, F."""
+    return read_shunt(period(params, trim, 1), period(params, trim, 2), period(params, resistance, 1),
+                      resistance, trim)
 
 
 # each extra term and the parameters with it at its ideal value
@@ -287,15 +366,35 @@ def _on(table, at):
     return tuple(table(x) for x in at)
 
 
+def _has_second(p):
+    return all(getattr(p, name) is not None for name in SECOND)
+
+
 def _ideal_trip(p):
-    return dataclasses.replace(p, trip_hi=p.tap_hi, trip_lo=p.tap_lo)
+    p = dataclasses.replace(p, trip_hi=p.tap_hi, trip_lo=p.tap_lo)
+    if _has_second(p):
+        p = dataclasses.replace(p, trip_hi2=p.tap_hi2, trip_lo2=p.tap_lo2)
+    return p
 
 
 def _ideal_divider(p):
     tap_hi = p.ref_cm + DESIGN_RATIO * (p.ref_hi - p.ref_cm)
     tap_lo = p.ref_cm - DESIGN_RATIO * (p.ref_cm - p.ref_lo)
-    return dataclasses.replace(p, tap_hi=tap_hi, tap_lo=tap_lo,
-                               trip_hi=p.trip_hi + tap_hi - p.tap_hi, trip_lo=p.trip_lo + tap_lo - p.tap_lo)
+    p = dataclasses.replace(p, tap_hi=tap_hi, tap_lo=tap_lo,
+                            trip_hi=p.trip_hi + tap_hi - p.tap_hi, trip_lo=p.trip_lo + tap_lo - p.tap_lo)
+    if _has_second(p):
+        tap_hi = p.ref_cm + SECOND_RATIO * (p.ref_hi - p.ref_cm)
+        tap_lo = p.ref_cm - SECOND_RATIO * (p.ref_cm - p.ref_lo)
+        p = dataclasses.replace(p, tap_hi2=tap_hi, tap_lo2=tap_lo, trip_hi2=p.trip_hi2 + tap_hi - p.tap_hi2,
+                                trip_lo2=p.trip_lo2 + tap_lo - p.tap_lo2)
+    return p
+
+
+def _no_comparator_delay(p):
+    p = dataclasses.replace(p, delay_rise=_constant(0.0), delay_fall=_constant(0.0))
+    if _has_second(p):
+        p = dataclasses.replace(p, delay_rise2=_constant(0.0), delay_fall2=_constant(0.0))
+    return p
 
 
 TERMS = {
@@ -303,7 +402,7 @@ TERMS = {
     "opamp": _ideal_opamp,
     "trip": _ideal_trip,
     "divider": _ideal_divider,
-    "comparator_delay": lambda p: dataclasses.replace(p, delay_rise=_constant(0.0), delay_fall=_constant(0.0)),
+    "comparator_delay": _no_comparator_delay,
     "buffer_delay": lambda p: dataclasses.replace(p, buffer_delay_rise=_constant(0.0),
                                                   buffer_delay_fall=_constant(0.0)),
     "excursion": lambda p: dataclasses.replace(p, excursion_rise=_constant(0.0), excursion_fall=_constant(0.0)),
@@ -321,10 +420,11 @@ def ideal(params):
     return params
 
 
-def shares(params, resistance):
+def shares(params, resistance, threshold=1):
     """Each term's share of the period, %: the change of T when that term alone goes to its ideal value."""
-    whole = period(params, resistance)
-    return {name: 100 * (whole - period(make(params), resistance)) / whole for name, make in TERMS.items()}
+    whole = period(params, resistance, threshold)
+    return {name: 100 * (whole - period(make(params), resistance, threshold)) / whole
+            for name, make in TERMS.items()}
 
 
 def shunt_sensitivity(params, resistance, change=0.1e-12):
@@ -351,6 +451,21 @@ def divider_spread(params, resistance):
         ratios.append((high + low) / 2)
         values.append(rf(moved, resistance))
     return 100 * _deviation(ratios) / _mean(ratios), 100 * _deviation(values) / _mean(values)
+
+
+def readout_spread(params):
+    """Spread, 1 sigma in %, of the read-out ratio r = G1/(G2 - G1) over the mismatch samples: on the high
+    side, on the low side, and of the ratio of both sides' mean taps, which the period follows."""
+    if len(params.divider_ratios_g2) < 2:
+        raise ModelError("the parameter file holds no divider mismatch samples at the second threshold")
+    high, low, both = [], [], []
+    for (first_hi, first_lo), (second_hi, second_lo) in zip(params.divider_ratios, params.divider_ratios_g2):
+        if second_hi <= first_hi or second_lo <= first_lo:
+            raise ModelError("a divider sample has its second tap inside its first")
+        high.append(first_hi / (second_hi - first_hi))
+        low.append(first_lo / (second_lo - first_lo))
+        both.append((first_hi + first_lo) / (second_hi + second_lo - first_hi - first_lo))
+    return tuple(100 * _deviation(values) / _mean(values) for values in (high, low, both))
 
 
 def _mean(values):
@@ -424,16 +539,16 @@ def sweep_resistances():
     return [low * 10 ** (index / SWEEP_POINTS_PER_DECADE) for index in range(count + 1)]
 
 
-def code(params, resistance, nsel):
-    counts = GATES[min(nsel, 2)] * period(params, resistance) * CLOCK
+def code(params, resistance, nsel, threshold=1):
+    counts = GATES[nsel] * period(params, resistance, threshold) * CLOCK
     return min(counts, FULL_SCALE), counts >= FULL_SCALE
 
 
-def full_scale(params, nsel, low=1e4, high=1e11):
+def full_scale(params, nsel, threshold=1, low=1e4, high=1e11):
     """Largest resistance whose gate stays below 2^24 - 1 counts."""
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if code(params, middle, nsel)[1]:
+        if code(params, middle, nsel, threshold)[1]:
             high = middle
         else:
             low = middle
@@ -441,10 +556,11 @@ def full_scale(params, nsel, low=1e4, high=1e11):
 
 
 def sweep_rows(params):
-    trim = rf(params, 1e6)
+    trim = rf(params, TRIM)
     rows = []
     for resistance in sweep_resistances():
         t_fall, t_rise = halves(params, resistance)
+        second_fall, second_rise = halves(params, resistance, 2)
         if params.noise:
             noise = jitter(params, resistance)
         else:
@@ -463,6 +579,11 @@ def sweep_rows(params):
             "code_nsel0": f"{code(params, resistance, 0)[0]:.1f}",
             "code_nsel2": f"{code(params, resistance, 2)[0]:.1f}",
             "overflow_nsel2": int(code(params, resistance, 2)[1]),
+            "period_g2_ns": f"{(second_fall + second_rise) * 1e9:.6f}",
+            "high_g2_ns": f"{second_fall * 1e9:.6f}",
+            "rf_dual_dev_pct": f"{rf_dual_deviation(params, resistance):.4f}",
+            "cp_read_pf": f"{cp_read(params, resistance) * 1e12:.5f}",
+            "code_nsel3": f"{code(params, resistance, 3)[0]:.1f}",
         })
     return rows
 
@@ -473,6 +594,7 @@ def main(argv=None):
     point = commands.add_parser("period", help="period and term shares at one resistance")
     point.add_argument("params", type=Path)
     point.add_argument("--resistance", type=float, default=1e6)
+    point.add_argument("--threshold", type=int, choices=(1, 2), default=1, help="1 for G1 (gsel low), 2 for G2")
     table = commands.add_parser("sweep", help="10 kOhm to 1 GOhm for each parameter file, as CSV")
     table.add_argument("params", type=Path, nargs="+")
     table.add_argument("--out", type=Path, required=True)
@@ -481,9 +603,9 @@ def main(argv=None):
     try:
         if args.command == "period":
             params = load(args.params)
-            print(f"period_s = {period(params, args.resistance):.9e}")
-            print(f"rf_ohm_hz = {rf(params, args.resistance):.9e}")
-            for name, value in shares(params, args.resistance).items():
+            print(f"period_s = {period(params, args.resistance, args.threshold):.9e}")
+            print(f"rf_ohm_hz = {rf(params, args.resistance, args.threshold):.9e}")
+            for name, value in shares(params, args.resistance, args.threshold).items():
                 print(f"share_{name}_pct = {value:.5f}")
             return 0
 
@@ -491,14 +613,17 @@ def main(argv=None):
         for path in args.params:
             params = load(path)
             rows += sweep_rows(params)
-            scales.append((params.corner, [full_scale(params, nsel) for nsel in sorted(GATES)], noise_band(params)))
+            limits = {threshold: [full_scale(params, nsel, threshold) for nsel in sorted(GATES)]
+                      for threshold in (1, 2)}
+            scales.append((params.corner, limits, noise_band(params)))
         args.out.parent.mkdir(parents=True, exist_ok=True)
         with args.out.open("w", newline="") as handle:
             handle.write("# generated by rdc/model.py sweep (make model-sweep) from the model bench's parameter files\n")
             for corner, limits, band in scales:
-                text = ", ".join(f"nsel {n}: {r:.4g} ohm" for n, r in zip(sorted(GATES), limits))
-                handle.write(f"# full scale at {corner}: {text}\n")
-                handle.write(f"# jitter estimates at {corner}: one period, noise band {band:.4g} Hz\n")
+                for threshold, gain in ((1, DESIGN_RATIO), (2, SECOND_RATIO)):
+                    text = ", ".join(f"nsel {n}: {r:.4g} ohm" for n, r in zip(sorted(GATES), limits[threshold]))
+                    handle.write(f"# full scale at {corner}, G{threshold} = {gain}: {text}\n")
+                handle.write(f"# jitter estimates at {corner}: one period at G1, noise band {band:.4g} Hz\n")
             writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
             writer.writeheader()
             writer.writerows(rows)
