@@ -328,8 +328,11 @@ def loop_opened(folder, resistance, shunt, half=None):
 
 
 def taps(folder):
-    return simulate(compose("taps.sp", "taps", folder),
-                    ("tap_lo", "tap_hi", "exr_hi", "exr_lo", "ref_hi", "ref_lo", "ref_cm"))
+    levels = simulate(compose("taps.sp", "taps", folder),
+                      ("tap_lo", "tap_hi", "tap_lo2", "tap_hi2", "exr_hi", "exr_lo", "ref_hi", "ref_lo", "ref_cm"))
+    if not levels["tap_lo2"] < levels["tap_lo"] < levels["ref_cm"] < levels["tap_hi"] < levels["tap_hi2"]:
+        raise BenchError("taps.sp: the taps are not in the order tap_lo2, tap_lo, vcm, tap_hi, tap_hi2")
+    return levels
 
 
 def ramp_level(path, edge, slope, level):
@@ -352,20 +355,23 @@ def ramp_level(path, edge, slope, level):
     return fitted * decision + offset, fitted, decision
 
 
-def ramps(folder, levels, amplitude, loops):
+def ramps(folder, levels, amplitude, loops, threshold=1):
     """The extracted comparator on the integrator's own ramp: vout's ramp line at the q edge against the
-    ramp's slope, through each threshold. The slowest ramp gives the trip point.
+    ramp's slope, through each threshold of the pair that gsel selects. The slowest ramp gives the
+    trip point.
 
     Each ramp starts at vcm, far enough out for the op-amp to settle from the initial condition, and
     the step resolves 20 uV of ramp within RAMP_REACH of the expected crossing and DECISION after it.
     The summing node's level and the drop across Rz, from the loop run at the same resistance, move
     vout's start and the drive, so they move the crossing.
     """
+    suffix = {1: "", 2: "2"}[threshold]
+    gsel = {1: "0", 2: "{vdd}"}[threshold]
     found = {"fall": [], "rise": []}
     for resistance in sorted(SLOPE_RESISTANCES, reverse=True):
         loop = loops[resistance]
-        for edge, tap, sign, node in (("fall", levels["tap_lo"], 1, loop["sum_hi"]),
-                                      ("rise", levels["tap_hi"], -1, loop["sum_lo"])):
+        for edge, tap, sign, node in (("fall", levels[f"tap_lo{suffix}"], 1, loop["sum_hi"]),
+                                      ("rise", levels[f"tap_hi{suffix}"], -1, loop["sum_lo"])):
             drive = levels["ref_cm"] + sign * amplitude
             current = (drive - node) / resistance
             slope = -current / loop["capacitance"]
@@ -375,8 +381,8 @@ def ramps(folder, levels, amplitude, loops):
             fine = max(2e-5 / abs(slope), 0.1e-9)
             window = ((1 - RAMP_REACH) * cross, (1 + RAMP_REACH) * cross + DECISION)
             marks = [0.0] + [window[0] + index * fine for index in range(int((window[1] - window[0]) / fine) + 1)]
-            name = f"ramp_{edge}_{label(resistance)}"
-            deck = compose("ramp.sp", name, folder, RSEN=f"{resistance:.6g}", DRIVE=f"{drive:.6g}",
+            name = f"ramp_{edge}_{label(resistance)}" + ("_g2" if threshold == 2 else "")
+            deck = compose("ramp.sp", name, folder, RSEN=f"{resistance:.6g}", DRIVE=f"{drive:.6g}", GSEL=gsel,
                            START=f"{levels['ref_cm']:.6g}", TAP=f"{tap:.6g}", STEP=f"{stop / 400:.4g}",
                            STOP=f"{stop:.6g}", MARKS=" ".join(f"{t:.9g} 0" for t in marks + [stop]))
             simulate(deck)
@@ -417,17 +423,29 @@ def mismatch_header(header, seed):
     return seeded
 
 
-def divider_ratios(figures, count):
-    """G_hi and G_lo of each copy in the mismatch run, from its printed taps and references."""
+def divider_ratios(figures, count, second=False):
+    """G_hi and G_lo of each copy in the mismatch run, from its printed taps and references, at the first
+    threshold or the second."""
+    suffix = "2" if second else ""
     try:
         cm, high, low = figures["ref_cm"], figures["ref_hi"], figures["ref_lo"]
-        ratios = [((figures[f"tap_hi_{index}"] - cm) / (high - cm), (cm - figures[f"tap_lo_{index}"]) / (cm - low))
-                  for index in range(count)]
+        ratios = [((figures[f"tap_hi{suffix}_{index}"] - cm) / (high - cm),
+                   (cm - figures[f"tap_lo{suffix}_{index}"]) / (cm - low)) for index in range(count)]
     except KeyError as error:
         raise BenchError(f"the divider run printed no {error.args[0]}") from None
     if len(set(ratios)) < len(ratios):
         raise BenchError("two divider copies have the same ratios: the mismatch run drew nothing for them")
     return ratios
+
+
+def divider_pairs(figures, count):
+    """G1 and G2 ratios of each copy, refusing a copy whose second taps do not lie outside its first."""
+    first, second = divider_ratios(figures, count), divider_ratios(figures, count, second=True)
+    for index, ((high, low), (high2, low2)) in enumerate(zip(first, second)):
+        if not (0 < high < high2 < 1 and 0 < low < low2 < 1):
+            raise BenchError(f"divider copy {index}: taps out of order (G1 {high:.4g}, {low:.4g}; "
+                             f"G2 {high2:.4g}, {low2:.4g})")
+    return first, second
 
 
 def divider(folder):
@@ -436,11 +454,12 @@ def divider(folder):
     copies, prints = [], []
     for index in range(DIVIDER_COPIES):
         copies.append(f"xsw{index} vdda 0 vcm vhi vlo q qb gsel vexr{index} vth{index} rdc_sw")
-        prints += [f"let tap_hi_{index} = v(xsw{index}.tap_hi)", f"let tap_lo_{index} = v(xsw{index}.tap_lo)",
-                   f"print tap_hi_{index} tap_lo_{index}"]
+        for tap in ("tap_hi", "tap_lo", "tap_hi2", "tap_lo2"):
+            prints.append(f"let {tap}_{index} = v(xsw{index}.{tap})")
+        prints.append(f"print tap_hi_{index} tap_lo_{index} tap_hi2_{index} tap_lo2_{index}")
     deck = compose("divider.sp", "divider", folder, MISMATCH_HEADER=header, COPIES="\n".join(copies),
                    PRINTS="\n".join(prints))
-    return divider_ratios(simulate(deck, ("ref_cm", "ref_hi", "ref_lo")), DIVIDER_COPIES)
+    return divider_pairs(simulate(deck, ("ref_cm", "ref_hi", "ref_lo")), DIVIDER_COPIES)
 
 
 def resistor_noise_ratio(figures, kelvin):
@@ -490,20 +509,62 @@ def comparator_noise(folder, levels):
 CHANNEL_LENGTH = 2.3
 
 
-def channel(folder, resistance, predicted):
-    """The whole channel on transistors at one resistance: its period, as the linearity bench takes it."""
-    fixture = folder / "fixture.inc"
-    if not fixture.is_file():
+def fixture(folder):
+    """The channel's fixture without the cells that signoff's netlist brings, written once into the folder."""
+    path = folder / "fixture.inc"
+    if not path.is_file():
         lines = []
         for line in (ROOT / "benches" / "channel_fixture.inc").read_text().splitlines():
             if any(f'/spice/{cell}.spice"' in line for cell in CELLS):
                 continue
             lines.append(line.replace("$ROOT", str(ROOT)))
-        fixture.write_text("\n".join(lines) + "\n")
+        path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def channel(folder, resistance, predicted):
+    """The whole channel on transistors at one resistance: its period, as the linearity bench takes it."""
     tag = label(resistance)
-    deck = compose("channel.sp", f"channel_{tag}", folder, FIXTURE=fixture, RSEN=f"{resistance:.6g}", TAG=tag,
-                   TSTOP=f"{CHANNEL_LENGTH * predicted:.6g}")
+    deck = compose("channel.sp", f"channel_{tag}", folder, FIXTURE=fixture(folder), RSEN=f"{resistance:.6g}",
+                   TAG=tag, TSTOP=f"{CHANNEL_LENGTH * predicted:.6g}")
     return simulate(deck, ("start", "period"))["period"]
+
+
+# the two-threshold run's first pass ends after this many model periods at G1 and at G2: its fourth
+# rise, which closes the first period at G2, falls near 2.4 T(G1) + 1.75 T(G2)
+DUAL_LENGTH = (2.7, 1.8)
+
+
+def gsel_rise(path, level):
+    """The time at which gsel rises in a wrdata file of osc and gsel."""
+    time, gsel = read_wrdata(path, 1)
+    found = crossings(time, gsel, level, "rise")
+    if len(found) != 1:
+        raise BenchError(f"{path}: gsel rises {len(found)} times, not once")
+    return found[0]
+
+
+def check_gsel(first, second, rise):
+    """gsel must rise inside the dropped period, between the end of the first cycle and the start of the
+    second."""
+    start, length = first
+    if not start + length < rise < second[0]:
+        raise BenchError(f"gsel rises at {rise:.6g} s, outside the period from {start + length:.6g} to "
+                         f"{second[0]:.6g} s that the reading drops")
+
+
+def channel_dual(folder, resistance, predicted_first, predicted_second):
+    """The whole channel on transistors at one resistance with gsel raised after its second rising edge:
+    the periods at G1 and at G2, as the linearity bench takes them."""
+    tag = f"dual_{label(resistance)}"
+    stop = DUAL_LENGTH[0] * predicted_first + DUAL_LENGTH[1] * predicted_second
+    deck = compose("channel_dual.sp", f"channel_{tag}", folder, FIXTURE=fixture(folder),
+                   RSEN=f"{resistance:.6g}", TAG=tag, TSTOP=f"{stop:.6g}")
+    figures = simulate(deck, ("start", "period", "start_g2", "period_g2"))
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    check_gsel((figures["start"], figures["period"]), (figures["start_g2"], figures["period_g2"]),
+               gsel_rise(folder / f"fine_{tag}", level))
+    return figures["period"], figures["period_g2"]
 
 
 def deviations(model_periods, transistor_periods):
@@ -531,13 +592,14 @@ def table(at, values):
     return {"at": list(at), "values": list(values)}
 
 
-def parameters(levels, trips, delays, loops, shunt, leakage=0.0):
-    """The model's parameter file, less its noise spectra and divider samples."""
+def parameters(levels, trips, delays, loops, shunt, leakage=0.0, second=None):
+    """The model's parameter file, less its noise spectra and divider samples; second holds the trip points
+    and delay tables at G2."""
     at = sorted(loops)
     def by_resistance(name):
         return table(at, [loops[r][name] for r in at])
     leads = [r for r in at if r <= LEAD_LIMIT]
-    return {
+    data = {
         "corner": os.environ["SIGNOFF_CORNER"],
         "capacitance": loops[TRIM]["capacitance"],
         "shunt": shunt,
@@ -559,6 +621,12 @@ def parameters(levels, trips, delays, loops, shunt, leakage=0.0):
         "delay_rise": table(*delays["rise"]),
         "delay_fall": table(*delays["fall"]),
     }
+    if second is not None:
+        trips2, delays2 = second
+        data.update(tap_hi2=levels["tap_hi2"], tap_lo2=levels["tap_lo2"], trip_hi2=trips2["trip_hi"],
+                    trip_lo2=trips2["trip_lo"], delay_rise2=table(*delays2["rise"]),
+                    delay_fall2=table(*delays2["fall"]))
+    return data
 
 
 def main():
@@ -574,9 +642,10 @@ def main():
     try:
         shunt = shunt_capacitance()
         levels = taps(folder)
-        ratios = divider(folder)
+        ratios, ratios_g2 = divider(folder)
         loops = {r: loop_opened(folder, r, shunt) for r in LOOP_RESISTANCES}
         trips, delays = ramps(folder, levels, amplitude, loops)
+        second = ramps(folder, levels, amplitude, loops, threshold=2)
         first = model.from_dict(parameters(levels, trips, delays, loops, shunt))
         for resistance in LOOP_RESISTANCES:
             if resistance < MATCHED:
@@ -587,24 +656,33 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    data = parameters(levels, trips, delays, loops, shunt, leakage)
+    data = parameters(levels, trips, delays, loops, shunt, leakage, second)
     data.update(noise=spectra, comparator_noise=comparator,
-                divider_ratios={"hi": [high for high, _ in ratios], "lo": [low for _, low in ratios]})
+                divider_ratios={"hi": [high for high, _ in ratios], "lo": [low for _, low in ratios],
+                                "hi2": [high for high, _ in ratios_g2], "lo2": [low for _, low in ratios_g2]})
     (folder / "params.json").write_text(json.dumps(data, indent=1) + "\n")
     (folder / "loops.json").write_text(json.dumps({label(r): loop for r, loop in loops.items()}, indent=1) + "\n")
 
     try:
         params = model.load(folder / "params.json")
         predicted = {r: model.period(params, r) for r in CHANNEL_RESISTANCES}
+        predicted_g2 = model.period(params, TRIM, 2)
         terms = model.shares(params, TRIM)
         noise_estimate = model.jitter(params, TRIM)
         ratio_sigma, rf_sigma = model.divider_spread(params, TRIM)
+        readout_sigma = model.readout_spread(params)
     except model.ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    # the trim point runs in the two-threshold mode, whose first period is the one the other runs take
     try:
-        transistors = {r: channel(folder, r, predicted[r]) for r in CHANNEL_RESISTANCES}
+        transistors, transistors_g2 = {}, None
+        for resistance in CHANNEL_RESISTANCES:
+            if resistance == TRIM:
+                transistors[TRIM], transistors_g2 = channel_dual(folder, TRIM, predicted[TRIM], predicted_g2)
+            else:
+                transistors[resistance] = channel(folder, resistance, predicted[resistance])
     except (BenchError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -615,6 +693,18 @@ def main():
     print(f"rf_transistors = {TRIM / measured:.6e}")
     print(f"period_model_us = {predicted[TRIM] * 1e6:.6f}")
     print(f"period_transistors_us = {measured * 1e6:.6f}")
+
+    # two-threshold mode at the trim point
+    difference_model = predicted_g2 - predicted[TRIM]
+    difference_transistors = transistors_g2 - measured
+    print(f"dual_rf_err_pct = {100 * abs(difference_transistors / difference_model - 1):.5f}")
+    print(f"rf_dual_model = {TRIM / difference_model:.6e}")
+    print(f"rf_dual_transistors = {TRIM / difference_transistors:.6e}")
+    print(f"period_g2_err_pct = {100 * abs(predicted_g2 / transistors_g2 - 1):.5f}")
+    print(f"period_g2_model_us = {predicted_g2 * 1e6:.6f}")
+    print(f"period_g2_transistors_us = {transistors_g2 * 1e6:.6f}")
+    print(f"cp_read_model_pf = {model.cp_read(params, TRIM) * 1e12:.5f}")
+    print(f"cp_read_transistors_pf = {model.read_shunt(measured, transistors_g2, measured, TRIM) * 1e12:.5f}")
 
     # R*f against 1 MOhm, the model's after the trim against the transistors'
     found = deviations(predicted, transistors)
@@ -631,6 +721,9 @@ def main():
     print(f"divider_ratio_sigma_pct = {ratio_sigma:.4f}")
     print(f"divider_rf_sigma_pct = {rf_sigma:.4f}")
     print(f"divider_samples = {len(ratios)}")
+    print(f"divider_readout_ratio_hi_sigma_pct = {readout_sigma[0]:.4f}")
+    print(f"divider_readout_ratio_lo_sigma_pct = {readout_sigma[1]:.4f}")
+    print(f"divider_readout_ratio_sigma_pct = {readout_sigma[2]:.4f}")
     print(f"jitter_sensor_ns_est = {noise_estimate['sensor'] * 1e9:.4g}")
     print(f"jitter_core_ns_est = {noise_estimate['core'] * 1e9:.4g}")
     print(f"jitter_comparator_ns_est = {noise_estimate['comparator'] * 1e9:.4g}")
@@ -643,6 +736,11 @@ def main():
     print(f"gain_ratio = {(params.tap_hi - params.tap_lo) / (params.ref_hi - params.ref_lo):.6f}")
     print(f"trip_offset_hi_mv = {(params.trip_hi - params.tap_hi) * 1e3:.4f}")
     print(f"trip_offset_lo_mv = {(params.trip_lo - params.tap_lo) * 1e3:.4f}")
+    span, span_g2 = params.tap_hi - params.tap_lo, params.tap_hi2 - params.tap_lo2
+    print(f"gain_ratio_g2 = {span_g2 / (params.ref_hi - params.ref_lo):.6f}")
+    print(f"readout_ratio = {span / (span_g2 - span):.6f}")
+    print(f"trip_offset_hi2_mv = {(params.trip_hi2 - params.tap_hi2) * 1e3:.4f}")
+    print(f"trip_offset_lo2_mv = {(params.trip_lo2 - params.tap_lo2) * 1e3:.4f}")
     print(f"leakage_simulator_floor_pa = {params.leakage * 1e12 + 0.0:.4g}")
     print(f"opamp_offset_mv = {((params.sum_hi(TRIM) + params.sum_lo(TRIM)) / 2 - params.ref_cm) * 1e3:.4f}")
     print(f"opamp_step_mv = {(params.sum_hi(TRIM) - params.sum_lo(TRIM)) * 1e3:.4f}")

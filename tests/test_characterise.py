@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -370,12 +371,15 @@ def test_divider_run_writes_a_mismatch_header_and_reads_each_copy(fake_runs, mon
     (folder / "header.spice").write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n")
     monkeypatch.setattr(characterise, "DIVIDER_COPIES", 3)
     printed.update(ref_cm=0.9, ref_hi=1.3, ref_lo=0.5, tap_hi_0=1.1, tap_lo_0=0.7, tap_hi_1=1.102, tap_lo_1=0.7,
-                   tap_hi_2=1.1, tap_lo_2=0.698)
-    ratios = characterise.divider(folder)
-    assert [value for pair in ratios for value in pair] == pytest.approx([0.5, 0.5, 0.505, 0.5, 0.5, 0.505])
+                   tap_hi_2=1.1, tap_lo_2=0.698, tap_hi2_0=1.2, tap_lo2_0=0.6, tap_hi2_1=1.2, tap_lo2_1=0.601,
+                   tap_hi2_2=1.199, tap_lo2_2=0.6)
+    first, second = characterise.divider(folder)
+    assert [value for pair in first for value in pair] == pytest.approx([0.5, 0.5, 0.505, 0.5, 0.5, 0.505])
+    assert [value for pair in second for value in pair] == pytest.approx([0.75, 0.75, 0.75, 0.7475, 0.7475, 0.75])
     assert ".param MC_MM_SWITCH=1" in (folder / "header_mismatch.spice").read_text()
     deck = (folder / "divider.sp").read_text()
     assert "xsw2 vdda 0 vcm vhi vlo q qb gsel vexr2 vth2 rdc_sw" in deck and "header_mismatch.spice" in deck
+    assert "let tap_lo2_2 = v(xsw2.tap_lo2)" in deck and "print tap_hi_2 tap_lo_2 tap_hi2_2 tap_lo2_2" in deck
 
 
 def test_parameters_hold_ceff_from_the_runs_up_to_one_megohm(monkeypatch):
@@ -391,3 +395,152 @@ def test_parameters_hold_ceff_from_the_runs_up_to_one_megohm(monkeypatch):
     assert data["sum_hi"]["at"] == [1e4, 1e5, 1e6, 1e7, 1e8]
     params = characterise.model.from_dict(data)
     assert params.ceff(1e8) == pytest.approx(21e-12 * (1 - 1e-3))
+
+
+# second threshold
+
+def taps_at_both_thresholds(**changes):
+    found = {"ref_cm": 0.9, "ref_hi": 1.3, "ref_lo": 0.5, "exr_hi": 1.3, "exr_lo": 0.5,
+             "tap_lo": 0.7, "tap_hi": 1.1, "tap_lo2": 0.6, "tap_hi2": 1.2}
+    found.update(changes)
+    return found
+
+
+def test_taps_at_both_thresholds(fake_runs):
+    folder, printed = fake_runs
+    printed.update(taps_at_both_thresholds())
+    assert characterise.taps(folder)["tap_hi2"] == 1.2
+    assert "alter vgsel dc=$&supply" in (folder / "taps.sp").read_text()
+    printed.update(tap_hi2=1.05)
+    with pytest.raises(characterise.BenchError, match="order"):
+        characterise.taps(folder)
+    del printed["tap_lo2"]
+    with pytest.raises(characterise.BenchError, match="tap_lo2"):
+        characterise.taps(folder)
+
+
+def test_ramps_at_the_second_threshold_take_its_taps_with_gsel_high(fake_runs, monkeypatch):
+    # the comparator 'decides' at the expected crossing 0.2 mV past the tap it is given
+    folder, printed = fake_runs
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    decks = []
+    def simulate(deck, expected=()):
+        decks.append(deck.read_text())
+        (folder / "ramp").write_text("")
+        return {}
+    def ramp_level(path, edge, slope, level):
+        text = decks[-1]
+        tap = float(text.split("v(xcore.vth)=")[1].split()[0])
+        start = float(text.split("v(xcore.vout)=")[1].split()[0])
+        sign = 1 if edge == "rise" else -1
+        return tap + sign * 2e-4, slope, abs(start - tap) / abs(slope)
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    monkeypatch.setattr(characterise, "ramp_level", ramp_level)
+    loops = {r: {"sum_hi": 0.9, "sum_lo": 0.9, "capacitance": 20e-12, "rz": 0.0}
+             for r in characterise.SLOPE_RESISTANCES}
+    levels = taps_at_both_thresholds()
+    trips, _ = characterise.ramps(folder, levels, 0.4, loops, threshold=2)
+    assert trips == pytest.approx({"trip_lo": 0.5998, "trip_hi": 1.2002})
+    assert all("vgsel gsel 0 {vdd}" in text for text in decks) and len(decks) == 10
+    assert (folder / "ramp_fall_100meg_g2.data").is_file()
+    decks.clear()
+    trips, _ = characterise.ramps(folder, levels, 0.4, loops)
+    assert trips == pytest.approx({"trip_lo": 0.6998, "trip_hi": 1.1002})
+    assert all("vgsel gsel 0 0\n" in text for text in decks)
+
+
+def test_divider_pairs_from_printed_taps():
+    figures = {"ref_cm": 0.9, "ref_hi": 1.3, "ref_lo": 0.5, "tap_hi_0": 1.1004, "tap_lo_0": 0.6992,
+               "tap_hi2_0": 1.2008, "tap_lo2_0": 0.5996, "tap_hi_1": 1.0990, "tap_lo_1": 0.7002,
+               "tap_hi2_1": 1.1990, "tap_lo2_1": 0.6}
+    first, second = characterise.divider_pairs(figures, 2)
+    assert first[0] == pytest.approx((0.501, 0.502))
+    assert second[0] == pytest.approx((0.752, 0.751))
+    assert second[1] == pytest.approx((0.7475, 0.75))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"tap_hi2_1": None}, "tap_hi2_1"),
+    ({"tap_lo2_0": 0.75}, "out of order"),
+    ({"tap_hi2_0": 1.35}, "out of order"),
+    ({"tap_hi2_1": 1.2, "tap_lo2_1": 0.6}, "drew nothing"),
+])
+def test_divider_pairs_refuse_a_garbled_print(change, message):
+    figures = {"ref_cm": 0.9, "ref_hi": 1.3, "ref_lo": 0.5, "tap_hi_0": 1.1004, "tap_lo_0": 0.6992,
+               "tap_hi2_0": 1.2, "tap_lo2_0": 0.6, "tap_hi_1": 1.0990, "tap_lo_1": 0.7002,
+               "tap_hi2_1": 1.1990, "tap_lo2_1": 0.6003}
+    for name, value in change.items():
+        if value is None:
+            del figures[name]
+        else:
+            figures[name] = value
+    with pytest.raises(characterise.BenchError, match=message):
+        characterise.divider_pairs(figures, 2)
+
+
+@pytest.mark.parametrize("line", ["tap_hi2_0 = 1.2x", "tap_hi2_0 =", "tap_lo2_0 = 6.0e-01 tap_hi2_0"])
+def test_a_garbled_divider_print_fails(tmp_path, monkeypatch, line):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\n")
+    class Done:
+        returncode = 0
+    def run(command, cwd, stdout, stderr):
+        stdout.write(f"ref_cm = 0.9\nref_hi = 1.3\nref_lo = 0.5\n{line}\n")
+        return Done()
+    monkeypatch.setattr(characterise.subprocess, "run", run)
+    with pytest.raises(characterise.BenchError, match="tap_"):
+        characterise.simulate(deck, ("ref_cm",))
+
+
+def test_gsel_must_rise_inside_the_dropped_period(tmp_path):
+    # cycles of 32 us from 31 us, the first at G2 from 110 us; gsel rises 60 ns after 63 us
+    characterise.check_gsel((31e-6, 32e-6), (110e-6, 52e-6), 63.06e-6)
+    for rise in (62e-6, 111e-6, 30e-6):
+        with pytest.raises(characterise.BenchError, match="gsel"):
+            characterise.check_gsel((31e-6, 32e-6), (110e-6, 52e-6), rise)
+
+
+def test_gsel_rise_from_a_waveform(tmp_path):
+    times = [index * 1e-6 for index in range(200)]
+    once = [(t, 0.0, t, 1.8 if t > 63e-6 else 0.0) for t in times]
+    path = tmp_path / "fine_dual_1meg"
+    path.write_text("".join(" ".join(f"{v:.6e}" for v in row) + "\n" for row in once))
+    assert characterise.gsel_rise(path, 0.9) == pytest.approx(63.5e-6)
+    twice = [(t, 0.0, t, 1.8 if 63e-6 < t < 80e-6 or t > 90e-6 else 0.0) for t in times]
+    path.write_text("".join(" ".join(f"{v:.6e}" for v in row) + "\n" for row in twice))
+    with pytest.raises(characterise.BenchError, match="2 times"):
+        characterise.gsel_rise(path, 0.9)
+    path.write_text("".join(f"{t:.6e} 0 {t:.6e} 0\n" for t in times))
+    with pytest.raises(characterise.BenchError, match="0 times"):
+        characterise.gsel_rise(path, 0.9)
+
+
+def test_dual_deck_drives_gsel_and_takes_both_cycles(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = characterise.compose("channel_dual.sp", "channel_dual_1meg", tmp_path, FIXTURE="fixture.inc",
+                                RSEN="1e6", TAG="dual_1meg", TSTOP="1.7e-4").read_text()
+    assert not re.search(r"@[A-Z_]+@", deck)
+    assert "benches/gsel_drive.inc" in deck and "gsel_static" not in deck
+    assert "--through-rise 4" in deck and "--after $&after" in deck
+    assert "wrdata fine_dual_1meg v(osc) v(gsel)" in deck
+    assert "benches/gsel_static.inc" in (characterise.DECKS / "channel.sp").read_text()
+
+
+def test_parameters_carry_the_second_threshold(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    loop = {"capacitance": 20e-12, "gain": 1e12, "rz": 1300.0, "sum_hi": 0.9, "sum_lo": 0.9,
+            "level_hi": 1.3, "level_lo": 0.5, "delay_rise": 0.0, "delay_fall": 0.0,
+            "excursion_rise": 0.0, "excursion_fall": 0.0, "ceff": 0.0}
+    loops = {r: dict(loop) for r in (1e4, 1e5, 1e6, 1e7, 1e8)}
+    levels = taps_at_both_thresholds()
+    delays = {"rise": ([1e3, 1e4], [0.0, 0.0]), "fall": ([1e3, 1e4], [0.0, 0.0])}
+    delays2 = {"rise": ([1e3, 1e4], [5e-9, 5e-9]), "fall": ([1e3, 1e4], [0.0, 0.0])}
+    data = characterise.parameters(levels, {"trip_hi": 1.1, "trip_lo": 0.7}, delays, loops, 2e-12,
+                                   second=({"trip_hi": 1.2, "trip_lo": 0.6}, delays2))
+    params = characterise.model.from_dict(data)
+    assert characterise.model.period(params, 1e6) == pytest.approx(32e-6, rel=1e-9)
+    assert characterise.model.period(params, 1e6, 2) == pytest.approx(52e-6 + 2 * 5e-9, rel=1e-9)
+    without = characterise.parameters(levels, {"trip_hi": 1.1, "trip_lo": 0.7}, delays, loops, 2e-12)
+    with pytest.raises(characterise.model.ModelError, match="G2"):
+        characterise.model.period(characterise.model.from_dict(without), 1e6, 2)

@@ -8,7 +8,7 @@ csensor sen_exc sen_sum {sensor_shunt}
 
 .param rsen=@RSEN@ drive=@DRIVE@
 
-xcore vdda 0 vcm vhi vlo sen_sum vexr_core q qb osc ib_ota ib_cmp 0 rdc_core
+xcore vdda 0 vcm vhi vlo sen_sum vexr_core q qb osc ib_ota ib_cmp gsel rdc_core
 xbias vdda 0 ib_ota ib_buf ib_cmp rdc_bias
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -19,6 +19,9 @@ cqb qb 0 30f
 cosc osc 0 20f
 cw_ib_ota ib_ota 0 20f
 cw_ib_cmp ib_cmp 0 20f
+
+* the threshold pair that gsel selects
+vgsel gsel 0 @GSEL@
 
 * a steady excitation through the sensor, so the ramp has the slope of this resistance
 vdrive sen_exc 0 {drive}

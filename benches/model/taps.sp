@@ -1,4 +1,4 @@
-rdc model: divider taps and excitation levels of rdc_sw at both states
+rdc model: divider taps and excitation levels of rdc_sw in both states, at both thresholds
 
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -6,7 +6,8 @@ rdc model: divider taps and excitation levels of rdc_sw at both states
 
 vq q 0 {vdd}
 vqb qb 0 0
-xsw vdda 0 vcm vhi vlo q qb 0 vexr vth rdc_sw
+vgsel gsel 0 0
+xsw vdda 0 vcm vhi vlo q qb gsel vexr vth rdc_sw
 .csparam supply={vdd}
 
 .control
@@ -24,5 +25,14 @@ op
 let tap_hi = v(vth)
 let exr_lo = v(vexr)
 print tap_hi exr_lo
+alter vgsel dc=$&supply
+op
+let tap_hi2 = v(vth)
+print tap_hi2
+alter vq dc=$&supply
+alter vqb dc=0
+op
+let tap_lo2 = v(vth)
+print tap_lo2
 .endc
 .end
