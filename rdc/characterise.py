@@ -363,19 +363,21 @@ def ramps(folder, levels, amplitude, loops, threshold=1):
     Each ramp starts at vcm, far enough out for the op-amp to settle from the initial condition, and
     the step resolves 20 uV of ramp within RAMP_REACH of the expected crossing and DECISION after it.
     The summing node's level and the drop across Rz, from the loop run at the same resistance, move
-    vout's start and the drive, so they move the crossing.
+    vout's start and the drive, so they move the crossing. At G2 each ramp starts as far from its tap
+    as at G1, so that the runs at both thresholds take about the same time.
     """
     suffix = {1: "", 2: "2"}[threshold]
     gsel = {1: "0", 2: "{vdd}"}[threshold]
     found = {"fall": [], "rise": []}
     for resistance in sorted(SLOPE_RESISTANCES, reverse=True):
         loop = loops[resistance]
-        for edge, tap, sign, node in (("fall", levels[f"tap_lo{suffix}"], 1, loop["sum_hi"]),
-                                      ("rise", levels[f"tap_hi{suffix}"], -1, loop["sum_lo"])):
+        for edge, side, sign, node in (("fall", "tap_lo", 1, loop["sum_hi"]), ("rise", "tap_hi", -1, loop["sum_lo"])):
+            tap = levels[side + suffix]
+            origin = levels["ref_cm"] + tap - levels[side]
             drive = levels["ref_cm"] + sign * amplitude
             current = (drive - node) / resistance
             slope = -current / loop["capacitance"]
-            start = node - loop["rz"] * current
+            start = origin + node - levels["ref_cm"] - loop["rz"] * current
             cross = abs(start - tap) / abs(slope)
             stop = 1.5 * cross + DECISION
             fine = max(2e-5 / abs(slope), 0.1e-9)
@@ -383,7 +385,7 @@ def ramps(folder, levels, amplitude, loops, threshold=1):
             marks = [0.0] + [window[0] + index * fine for index in range(int((window[1] - window[0]) / fine) + 1)]
             name = f"ramp_{edge}_{label(resistance)}" + ("_g2" if threshold == 2 else "")
             deck = compose("ramp.sp", name, folder, RSEN=f"{resistance:.6g}", DRIVE=f"{drive:.6g}", GSEL=gsel,
-                           START=f"{levels['ref_cm']:.6g}", TAP=f"{tap:.6g}", STEP=f"{stop / 400:.4g}",
+                           START=f"{origin:.6g}", TAP=f"{tap:.6g}", STEP=f"{stop / 400:.4g}",
                            STOP=f"{stop:.6g}", MARKS=" ".join(f"{t:.9g} 0" for t in marks + [stop]))
             simulate(deck)
             data = folder / f"{name}.data"

@@ -442,11 +442,14 @@ def test_ramps_at_the_second_threshold_take_its_taps_with_gsel_high(fake_runs, m
     trips, _ = characterise.ramps(folder, levels, 0.4, loops, threshold=2)
     assert trips == pytest.approx({"trip_lo": 0.5998, "trip_hi": 1.2002})
     assert all("vgsel gsel 0 {vdd}" in text for text in decks) and len(decks) == 10
+    # each ramp starts as far from its tap as at G1
+    assert {text.split("v(xcore.vout)=")[1].split()[0] for text in decks} == {"0.8", "1"}
     assert (folder / "ramp_fall_100meg_g2.data").is_file()
     decks.clear()
     trips, _ = characterise.ramps(folder, levels, 0.4, loops)
     assert trips == pytest.approx({"trip_lo": 0.6998, "trip_hi": 1.1002})
     assert all("vgsel gsel 0 0\n" in text for text in decks)
+    assert {text.split("v(xcore.vout)=")[1].split()[0] for text in decks} == {"0.9"}
 
 
 def test_divider_pairs_from_printed_taps():
