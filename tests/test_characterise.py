@@ -547,3 +547,13 @@ def test_parameters_carry_the_second_threshold(monkeypatch):
     without = characterise.parameters(levels, {"trip_hi": 1.1, "trip_lo": 0.7}, delays, loops, 2e-12)
     with pytest.raises(characterise.model.ModelError, match="G2"):
         characterise.model.period(characterise.model.from_dict(without), 1e6, 2)
+
+
+def test_loop_run_guard_sits_on_the_upper_g2_tap_of_its_own_references():
+    # the core's comparator starts on the tap that gsel high selects from references at vcm +- 1.75 va
+    text = (characterise.DECKS / "integrator.sp").read_text()
+    core = next(line for line in text.splitlines() if line.startswith("xcore "))
+    assert core.split()[-2] == "vdda"
+    scale = float(re.search(r"vhi_core hi_core_s 0 \{vcm \+ ([\d.]+) \* va\}", text).group(1))
+    start = float(re.search(r"v\(xcore\.vth\)=\{vcm \+ ([\d.]+) \* va\}", text).group(1))
+    assert start == pytest.approx(characterise.model.SECOND_RATIO * scale)

@@ -10,7 +10,7 @@ csensor sen_exc sen_sum {sensor_shunt}
 .csparam thalf={thalf}
 
 * the excitation is forced; the core's comparator loads vout and stays put
-xcore vdda 0 vcm hi_core lo_core sen_sum vexr_core q_core qb_core osc ib_ota ib_cmp 0 rdc_core
+xcore vdda 0 vcm hi_core lo_core sen_sum vexr_core q_core qb_core osc ib_ota ib_cmp vdda rdc_core
 xbuf vdda 0 vexr sen_exc sen_exc q qb ib_buf rdc_buf
 xbias vdda 0 ib_ota ib_buf ib_cmp rdc_bias
 
@@ -56,8 +56,10 @@ rdrive drive_s drive_in 1k
 * sensor, with its shunt from the include
 rsensor sen_exc sen_sum {rsen}
 
-* vth on the lower tap, so the core's comparator starts high and watches only that tap
-.ic v(xcore.vout)={vcm - 0.25 * va} v(xcore.vth)={vcm - 0.875 * va} v(sen_sum)={vcm}
+* vth on the upper G2 tap with gsel high, so the core's comparator starts low and watches only that
+* tap. At ff and 10 kOhm the falling excitation step pulls vout about 0.6 V down for a few ns, which
+* fired the comparator on the lower G1 tap.
+.ic v(xcore.vout)={vcm - 0.25 * va} v(xcore.vth)={vcm + 1.3125 * va} v(sen_sum)={vcm}
 .options trtol=1
 
 .control
