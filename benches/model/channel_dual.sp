@@ -27,9 +27,9 @@ load marks_@TAG@.raw
 alter @vmark[pwl] = marks
 tran $&tstep $fine_stop 0 $&tmax
 wrdata fine_@TAG@ v(osc) v(gsel)
-set cycle = ( `python3 @ROOT@/rdc/period.py cycle fine_@TAG@ --level $&half --period $&tper --reference coarse_@TAG@` )
+set cycle = ( `python3 @ROOT@/rdc/period.py cycle fine_@TAG@ --level $&half --period $&tper --reference coarse_@TAG@ --resistance @RSEN@` )
 let after = $cycle[1] + $cycle[2] + tper / 20
-set later = ( `python3 @ROOT@/rdc/period.py cycle fine_@TAG@ --level $&half --period $&tper --reference coarse_@TAG@ --after $&after` )
+set later = ( `python3 @ROOT@/rdc/period.py cycle fine_@TAG@ --level $&half --period $&tper --reference coarse_@TAG@ --resistance @RSEN@ --after $&after` )
 echo "start = $cycle[1]"
 echo "period = $cycle[2]"
 echo "start_g2 = $later[1]"
