@@ -7,7 +7,11 @@ the plan and the specification added case R2-1. A review of the landed netlists,
 waveforms, with the benches run again at 10 kOhm, 100 kOhm and 100 MOhm and at the crossings of the
 ranges, added cases DR-13 to DR-16. A review of the drawn core, the model and the datasheet, which
 read the layout script, the extracted netlists, the model with its bench and tests, the counter's
-benches and flow, and ran held-out cases on the extracted core, added cases DR-17 to DR-24.
+benches and flow, and ran held-out cases on the extracted core, added cases DR-17 to DR-24. A review
+of the plan beyond the specification (the two-threshold mode, the channel drawn as a macro with
+power-down, and the runs on the drawn channel), read beside the landed netlists and the kit's
+mismatch terms, added DR-25 to DR-29, and a review of the plan for a second channel and a four-sensor
+array added DR-30 to DR-34.
 Each finding below names the case that fails, the fix, and the test or run that covers it. Status is
 that of the schematic as it stands, from the runs named in the README.
 
@@ -287,3 +291,62 @@ that of the schematic as it stands, from the runs named in the README.
      - Built. At 100 Ohm the counter loaded 128 codes of 4 or 5 counts. On the fault the model
        bench read Rz as 3.62 kOhm and stopped, the channel at 10 kOhm giving a single rising edge. R·f at 1 MOhm
        moved -0.031 % at va = 0.3 V and +0.005 % at 0.5 V against 0.4 V.
+   * - DR-25
+     - serious
+     - Cp read-out on a real die: the trim gives C·(G2 - G1) only, so G1·C rests on the drawn ratio
+       G1/(G2 - G1), 1 % of which is 0.1 pF, and one w = 0.35, l = 25 um divider half has about 1.2 %
+       mismatch.
+     - Each divider is four equal halves of w = 0.69, l = 50 um, four times the area of the old half,
+       each drawn as two bodies mirrored about the row's centre so that every half has its centroid
+       there. The read-out is judged at the corners and on the 30 mismatch samples.
+     - rows cp_readout (linearity bench, tt, ss, ff) and cp_readout_mismatch (mismatch bench, 30
+       samples); the model bench's divider run of 100 copies
+     - Built. The read-out ratio's spread is 0.30 % (1 sigma, mean of both sides, schematic; 0.32 %
+       with each half as its two drawn bodies), about 0.03 pF. The read-out is within 0.006 pF at
+       the corners (figures in the README).
+   * - DR-26
+     - serious
+     - A sensor that changes between the two gates enters their difference about 2.6 times; at
+       100 MOhm with 64 periods the gates are about 0.27 s apart.
+     - The counter runs the thresholds in groups G1, G2, G2, G1, drops the period in which gsel
+       changes, and tags each code with its threshold and its place in the group, so a linear drift
+       cancels in one group.
+     - counter bench (counter_tb and counter_sweep), with an oscillator that follows gsel; channel_dual
+       bench (row convert_dual) on transistors
+     - Built. The counter bench checks every code, tag and dropped period in both modes. The
+       behavioural view's bench with R ramping belongs to the channel drawn as a macro and is not
+       built.
+   * - DR-27
+     - serious
+     - Stability at Cp = 4 pF was never judged: the feedback factor's pole through Rz falls from about
+       55 to about 29 MHz, near the crossover.
+     - pm_ota and pm_buf also run with 0.5 pF and 4 pF at 10 kOhm, 100 kOhm and 100 MOhm. The buffer's
+       nulling resistors went from 2.9 to 4.6 kOhm, which moves its Miller zero down far enough to
+       hold the margin with 4 pF and the faster tail.
+     - rows pm_ota_cp and pm_buf_cp, tt, ss and ff
+     - Built. Worst with 4 pF, at ss: 57.3 degrees for the op-amp and 59.2 for the buffer (figures
+       in the README). Not run at the crossings.
+   * - DR-28
+     - moderate
+     - Power-down: the dividers draw 7.7 uA from vhi and vlo, and the start-up pull-up conducts while
+       start is held low.
+     - To be fixed with the power-down input.
+     - a power-down current row
+     - Open. The channel has no power-down input yet.
+   * - DR-29
+     - moderate
+     - CI time: the new benches had no estimate, and the mode adds about 14 transients a corner.
+     - The README's bench table gives each bench's CPU time, estimated before the runs and measured
+       after. Both thresholds are taken in one transient from .ic, one run prints several rows
+       (linearity, dual linearity and Cp read-out), no ngspice run is planned over about 8 minutes,
+       and the fine-step windows reach a 250th of the period rather than a hundredth.
+     - the README's bench table; CPU minutes of .ci/run on a clean clone
+     - Built. Figures in the README.
+   * - DR-30 to DR-34
+     - serious, moderate
+     - The second channel and the four-sensor array: an open film holding a channel, the
+       two-threshold mode across channels, the multiplexer's switch size and capacitance, one
+       channel's film change inside the other's gate, and power-down of one channel.
+     - To be fixed with the array.
+     - the array's benches
+     - Open. The array is not built.

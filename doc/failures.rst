@@ -434,3 +434,33 @@ Switch bench's divider ratio
 sw_settle printed g_lo through an expression that took vcm as a node vector, so ngspice printed a
 table of 12,000 rows and no figure. It now measures vcm at the end of each half and prints g_lo for
 both thresholds (-0.500 and -0.750 at tt).
+
+Two-threshold reading at 10 kOhm
+--------------------------------
+
+In the two-threshold mode R/(T(G2) - T(G1)) read 5.09 % below its 1 MOhm value at 10 kOhm at ss,
+4.05 % at tt and 3.45 % at ff, against a goal of 2 %, and 0.507 % at 100 kOhm at ss against 0.5 %
+(lin10k and linearity benches, extracted core). The loop delay cancels as planned, but the op-amp's
+finite gain-bandwidth wu does not: while vout ramps at va/(R·C) the summing node sits va/(wu·R·C) off
+vcm, towards the excitation, in both halves. The integrator thus puts an input resistance 1/(wu·C) in
+series with the sensor, 0.51, 0.40 and 0.35 kOhm at ss, tt and ff by the runs at 10 kOhm (0.51, 0.38
+and 0.33 kOhm at 100 kOhm), which neither threshold sees differently. Three changes were run:
+
+1. The op-amp's tail from 20 to 30 uA, which raises wu by about half (schematic core, ss): 3.79 % at
+   10 kOhm, but pm_ota_cp fell to 42.6 degrees with 0.5 pF at 10 kOhm, where a second crossing
+   near 130 MHz appeared.
+2. A buffer that regulates sen_exc - sen_sum rather than sen_exc, with a sense pair on sen_sum and
+   vcm and a one-pole filter of 65 ns on its inputs: 0.43 % at tt and 0.46 % at ss at 10 kOhm. The
+   sense path bootstraps the sensor's shunt capacitance, and its lag acts as a negative
+   conductance on the summing node at the op-amp's crossover: the op-amp's margin with 4 pF, taken
+   with the buffer in the loop, fell from 56.5 to 50.8 degrees at ss, and at ff the coarse pass put
+   a reversal outside its window.
+3. The same buffer with a two-pole filter (about 130 ns of lag at ss): 0.78 % at ss at 10 kOhm and
+   0.095 % at 100 kOhm, the op-amp's margin with 4 pF back to 56.2 degrees. The lag moved the
+   default mode's 10 kOhm figure to +6.82 % at ff, out of the specification's 5 %, with a spread from
+   ss to ff of 11.3 % that no length of Rz centres, and slowed the buffer's step by about 2 ns.
+
+None is kept: the first breaks the op-amp's stability and the other two the stretch row lin10k,
+which the mode must not undo. Both rows stay unmet in signoff/pending. Because the term is a
+resistance in series with the sensor, a host can take a fixed 0.38 kOhm off the two-threshold
+reading; the datasheet gives what is left at each corner.
