@@ -453,8 +453,7 @@ and 0.33 kOhm at 100 kOhm), which neither threshold sees differently. Three chan
    vcm and a one-pole filter of 65 ns on its inputs: 0.43 % at tt and 0.46 % at ss at 10 kOhm. The
    sense path bootstraps the sensor's shunt capacitance, and its lag acts as a negative
    conductance on the summing node at the op-amp's crossover: the op-amp's margin with 4 pF, taken
-   with the buffer in the loop, fell from 56.5 to 50.8 degrees at ss, and at ff the coarse pass put
-   a reversal outside its window.
+   with the buffer in the loop, fell from 56.5 to 50.8 degrees at ss.
 3. The same buffer with a two-pole filter (about 130 ns of lag at ss): 0.78 % at ss at 10 kOhm and
    0.095 % at 100 kOhm, the op-amp's margin with 4 pF back to 56.2 degrees. The lag moved the
    default mode's 10 kOhm figure to +6.82 % at ff, out of the specification's 5 %, with a spread from
