@@ -169,6 +169,33 @@ Every row of the specification is built, and both configurations end SIGNOFF PAS
 lin10k (8.7 % at ss against 5 %) gates nothing and is printed unmet. It and the open findings of the
 design are listed in `signoff/pending`, which CI prints.
 
+## Benches and their CPU time
+
+Each bench of signoff/rdc.toml and signoff/rdc_core.toml, with the runs it makes and its CPU time on
+the 8-core machine, summed over its corners and samples. The estimates were set before the sign-off
+runs of the two-threshold mode, from single runs of each bench at one corner on a machine shared
+with other simulations (so they run high). The measured column is filled from the clean-clone run
+below.
+
+| Bench | Rows | Runs | CPU min, estimated | CPU min, measured |
+|---|---|---|---|---|
+| model | model, model_range, model_10k, model_dual, model_ceff | block runs at both thresholds, the channel at 10 kOhm to 100 MOhm and at 1 MOhm in both modes; 3 corners | 30 | |
+| mismatch | mismatch, cp_readout_mismatch | 1 MOhm at both thresholds, 100 kOhm at the first; 30 samples | 39 | |
+| rejection | cp_rejection | 100 kOhm and 10 MOhm each with 2, 0.5 and 4 pF, both thresholds; 3 corners | 17 | |
+| linearity | linearity, dual_linearity, cp_readout | 1 MOhm, 100 kOhm, 10 MOhm, 100 MOhm, both thresholds; 3 corners | 15 | |
+| linearity (rdc_core.toml) | core_linearity | the same at the first threshold | 6 | |
+| drift | drift | 1 MOhm at five supply and temperature points; 3 corners | 6 | |
+| lin10k | lin10k, dual_lin10k | 1 MOhm and 10 kOhm, both thresholds; 3 corners | 5 | |
+| channel | convert_tt, convert | 100 kOhm with the counter; 3 corners | 3 | |
+| channel_dual | convert_dual | 100 kOhm, one group with the counter driving gsel; tt | 3.3 | |
+| counter_sweep | counter_sweep | Icarus, every row of the model sweep in both modes, two overflows | 10 | |
+| counter_flow | counter_route, counter_setup, counter_hold | OpenROAD, slow and fast libraries | 4 | |
+| counter_tb, counter_reset | counter_bench, counter_reset | Icarus | 1.2 | |
+| startup, idd, pm_ota, pm_buf, lead, sw_settle, cmp_delay, bias_ref, ota_drive, buf_step | startup, idd, pm_ota, pm_ota_cp, pm_buf, pm_buf_cp, lead_rz and block figures | 3 corners each, idd at tt | 5 | |
+| faults | five planted faults | pm_ota, lead, counter_tb twice, LVS; each with its own build | 6 | |
+| drc, lvs, pex | the drawn core and op-amp | KLayout and Magic DRC, LVS, extraction | 6 | |
+| set-up, conversion, unit tests | | packages, tables, layout, counter build; make convert at 1 MOhm; pytest | 7 | |
+
 ## Pins
 
 rdc_channel:
