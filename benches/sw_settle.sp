@@ -45,6 +45,14 @@ foreach level 0 $&supply
   echo "tap_settle_mv = $&settle_hi"
   echo "tap_settle_mv = $&settle_lo"
   echo "g_lo = $&g_lo"
+  * the threshold span against the excitation's, G1 and then G2
+  let ratio = (vth_lo_end - vth_hi_end) / (vexr_hi - vexr_lo)
+  let gsel_level = $level
+  if gsel_level = 0
+    echo "g1_ratio = $&ratio"
+  else
+    echo "g2_ratio = $&ratio"
+  end
 end
 .endc
 .end
