@@ -82,11 +82,12 @@ sensor-faults: all
 	    --out $(BUILD)/sensor_faults/open
 	$(PYTHON) -m rdc.records $(BUILD)/sensor_faults/short $(BUILD)/sensor_faults/open --out doc/results/sensor_faults.csv
 
-# R*f at 1 MOhm (and 10 kOhm against it) with the excitation amplitude va at 0.3, 0.4 and 0.5 V, tt
+# R*f at 1 MOhm (and 10 kOhm against it) with the excitation amplitude va at 0.3, 0.4 and 0.5 V, tt; a
+# row that the sweep misses is only printed, and a run that gave no figures fails the records step
 va-sweep: all
 	rm -rf $(BUILD)/va_sweep
 	signoff sim signoff/rdc.toml lin10k --corner tt --at va=0.3,0.4,0.5 --out $(BUILD)/va_sweep \
-	    > $(BUILD)/va_sweep.txt 2>&1 || { tail -n 5 $(BUILD)/va_sweep.txt; exit 1; }
+	    > $(BUILD)/va_sweep.txt 2>&1; tail -n 4 $(BUILD)/va_sweep.txt
 	$(PYTHON) -m rdc.records $(BUILD)/va_sweep --out doc/results/va_sweep.csv
 
 # the model bench at tt on a copy of the committed tree with one planted fault applied

@@ -1,4 +1,5 @@
-"""Draws the datasheet's R*f error and drift plots from the model sweep and the sign-off figures.
+"""Draws the datasheet's R*f error, capacitance rejection and drift plots from the model sweep and the
+sign-off figures.
 
 Run from the project's root: python3 doc/plots/datasheet_plots.py
 """
@@ -31,6 +32,18 @@ LINEARITY_POINTS = [
     (1e8, "linearity", "dev_100meg_pct"),
 ]
 LINEARITY_LIMIT = (1e5, 1e8, 2.0)
+
+# the same resistances in the two-threshold mode
+DUAL_POINTS = [
+    (1e4, "lin10k", "dual_dev_10k_signed_pct"),
+    (1e5, "linearity", "dual_dev_100k_pct"),
+    (1e7, "linearity", "dual_dev_10meg_pct"),
+    (1e8, "linearity", "dual_dev_100meg_pct"),
+]
+
+# the rejection bench's runs at each resistance, and its moves with 0.5 pF and 4 pF against 2 pF
+REJECTION_RUNS = [("100k", "100 kOhm"), ("10meg", "10 MOhm")]
+REJECTION_SHUNTS = [("0p5", "0.5 pF"), ("4p", "4 pF")]
 
 # supply (V), temperature (C), figure of the drift bench
 DRIFT_POINTS = [
@@ -70,14 +83,14 @@ def number(text, where):
     return value
 
 
-def model_curves(path):
-    """{corner: ([resistance], [R*f deviation in %])} from rdc/model.py sweep."""
+def model_curves(path, column="rf_dev_pct"):
+    """{corner: ([resistance], [R*f deviation in %])} from rdc/model.py sweep, in one mode's column."""
     curves = {}
-    for line, row in enumerate(read_csv(path, ["corner", "resistance_ohm", "rf_dev_pct"]), 1):
+    for line, row in enumerate(read_csv(path, ["corner", "resistance_ohm", column]), 1):
         where = f"{path}, row {line} ({row['corner']})"
         resistances, deviations = curves.setdefault(row["corner"], ([], []))
         resistances.append(number(row["resistance_ohm"], where))
-        deviations.append(number(row["rf_dev_pct"], where))
+        deviations.append(number(row[column], where))
     for corner in CORNERS:
         if corner not in curves:
             raise PlotError(f"{path}: no rows for corner {corner}")
@@ -110,14 +123,26 @@ def figure(found, path, bench, corner, name):
     return number(found[key][0], f"{path}: {bench}/{corner}/{name}")
 
 
-def linearity_points(found, path):
+def linearity_points(found, path, listed=LINEARITY_POINTS):
     """{corner: ([resistance], [deviation in %])}, with 0 at the 1 MOhm trim point."""
     points = {}
     for corner in CORNERS:
-        pairs = [(resistance, figure(found, path, bench, corner, name)) for resistance, bench, name in LINEARITY_POINTS]
+        pairs = [(resistance, figure(found, path, bench, corner, name)) for resistance, bench, name in listed]
         pairs = sorted(pairs + [(1e6, 0.0)])
         points[corner] = ([resistance for resistance, _ in pairs], [deviation for _, deviation in pairs])
     return points
+
+
+def rejection_moves(found, path):
+    """{(corner, run label, mode): [|move| in % at each of REJECTION_SHUNTS]} of the rejection bench."""
+    moves = {}
+    for corner in CORNERS:
+        for run, label in REJECTION_RUNS:
+            for mode in ("default", "dual"):
+                moves[corner, label, mode] = [
+                    abs(figure(found, path, "rejection", f"{corner}_rread_{run}", f"move_{mode}_{shunt}_pct"))
+                    for shunt, _ in REJECTION_SHUNTS]
+    return moves
 
 
 def drift_points(found, path):
@@ -126,8 +151,8 @@ def drift_points(found, path):
             for corner in CORNERS}
 
 
-def plot_rf_error(curves, points, transistors, out):
-    fig, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+def plot_rf_error(curves, points, dual_curves, dual_points, moves, transistors, out):
+    fig, (axes, right) = plt.subplots(1, 2, figsize=(10.0, 4.2), dpi=100, gridspec_kw={"width_ratios": [1.6, 1]})
     low, high, limit = LINEARITY_LIMIT
     axes.fill_between([low, high], -limit, limit, color="0.9", linewidth=0)
 
@@ -135,6 +160,9 @@ def plot_rf_error(curves, points, transistors, out):
         axes.plot(*curves[corner], color=COLOURS[corner], linewidth=1.5)
         axes.plot(*points[corner], linestyle="none", marker="o", markersize=6,
                   markerfacecolor=COLOURS[corner], markeredgecolor="black", markeredgewidth=0.6)
+        axes.plot(*dual_curves[corner], color=COLOURS[corner], linewidth=1.2, linestyle="--")
+        axes.plot(*dual_points[corner], linestyle="none", marker="s", markersize=5,
+                  markerfacecolor="white", markeredgecolor=COLOURS[corner], markeredgewidth=1.2)
 
     axes.set_xscale("log")
     axes.set_xlim(SWEEP_RANGE[0] / 1.4, SWEEP_RANGE[1] * 1.4)
@@ -145,12 +173,35 @@ def plot_rf_error(curves, points, transistors, out):
 
     handles = [Line2D([], [], color=COLOURS[corner], linewidth=1.5, label=corner) for corner in CORNERS]
     handles += [
-        Line2D([], [], color="0.3", linewidth=1.5, label="model"),
+        Line2D([], [], color="0.3", linewidth=1.5, label="model, G1 alone"),
+        Line2D([], [], color="0.3", linewidth=1.2, linestyle="--", label="model, T(G2) - T(G1)"),
         Line2D([], [], color="0.3", linestyle="none", marker="o", markeredgecolor="black", markeredgewidth=0.6,
-               label=transistors),
+               label=f"{transistors}, G1"),
+        Line2D([], [], color="0.3", linestyle="none", marker="s", markerfacecolor="white", markeredgewidth=1.2,
+               label=f"{transistors}, both"),
         plt.Rectangle((0, 0), 1, 1, color="0.9", label=f"±{limit:g} % specification"),
     ]
-    axes.legend(handles=handles, loc="lower right", fontsize=9, ncol=2)
+    axes.legend(handles=handles, loc="lower right", fontsize=7.5, ncol=2)
+
+    # the reading's move with 0.5 pF and 4 pF after a trim with 2 pF, in both modes
+    width = 0.12
+    labels = []
+    for slot, (corner, (_, label)) in enumerate((corner, run) for corner in CORNERS for run in REJECTION_RUNS):
+        labels.append(f"{corner}\n{label}")
+        for offset, mode, fill in ((-1.5, "default", COLOURS[corner]), (0.5, "dual", "white")):
+            for step, value in enumerate(moves[corner, label, mode]):
+                right.bar(slot + (offset + step) * width, value, width, color=fill, edgecolor=COLOURS[corner],
+                          hatch="//" if step else None, linewidth=1)
+    right.set_yscale("log")
+    right.set_xticks(range(len(labels)))
+    right.set_xticklabels(labels, fontsize=7.5)
+    right.set_ylabel("Move of the reading against 2 pF (%)")
+    right.grid(True, axis="y", which="major", color="0.85", linewidth=0.5)
+    right.legend(handles=[plt.Rectangle((0, 0), 1, 1, color="0.5", label="G1 alone"),
+                          plt.Rectangle((0, 0), 1, 1, facecolor="white", edgecolor="0.3", label="T(G2) - T(G1)"),
+                          plt.Rectangle((0, 0), 1, 1, facecolor="white", edgecolor="0.3", label="0.5 pF"),
+                          plt.Rectangle((0, 0), 1, 1, facecolor="white", edgecolor="0.3", hatch="//", label="4 pF")],
+                 fontsize=7.5, loc="center right")
     save(fig, out)
 
 
@@ -201,15 +252,18 @@ def main(argv=None):
 
     try:
         curves = model_curves(args.sweep)
+        dual_curves = model_curves(args.sweep, "rf_dual_dev_pct")
         found = figures(args.figures)
         linearity = linearity_points(found, args.figures)
+        dual = linearity_points(found, args.figures, DUAL_POINTS)
+        moves = rejection_moves(found, args.figures)
         drift = drift_points(found, args.figures)
     except PlotError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     transistors = "extracted transistors" if args.netlist == "extracted" else "transistors, schematic"
-    plot_rf_error(curves, linearity, transistors, args.rf_error_out)
+    plot_rf_error(curves, linearity, dual_curves, dual, moves, transistors, args.rf_error_out)
     plot_drift(drift, args.drift_out)
     return 0
 
