@@ -254,16 +254,10 @@ def code_model_ports(line):
     return rest[0], groups, rest[-1].lower()
 
 
-def split_counter(text, probe="osc"):
-    """The run deck without its .control block, its code models and the sources that feed only them.
-
-    The code models may read analog nodes through adc_bridge and square, and drive them through
-    dac_bridge and square; the split refuses a deck in which a kept element touches a node that a
-    code model drives, or which holds a code model of any other kind with analog ports.
-    """
+def strip_control(text):
+    """The run deck without its .control block and its closing .end, everything else kept."""
     lines, joined = logical_lines(text)
     keep = [True] * len(lines)
-    models, instances, elements = {}, [], []
     depth, control = 0, False
     for first, last, body in joined[1:]:
         word = body.split()[0].lower() if body.split() else ""
@@ -279,19 +273,39 @@ def split_counter(text, probe="osc"):
             depth -= 1
         elif word == ".end" and depth == 0:
             drop = True
+        if drop:
+            keep[first:last + 1] = [False] * (last - first + 1)
+    if control:
+        raise DeckError("a .control block without its .endc")
+    return "\n".join(line for line, kept in zip(lines, keep) if kept) + "\n"
+
+
+def split_counter(text, probe="osc"):
+    """The run deck without its .control block, its code models and the sources that feed only them.
+
+    The code models may read analog nodes through adc_bridge and square, and drive them through
+    dac_bridge and square; the split refuses a deck in which a kept element touches a node that a
+    code model drives, or which holds a code model of any other kind with analog ports.
+    """
+    lines, joined = logical_lines(strip_control(text))
+    keep = [True] * len(lines)
+    models, instances, elements = {}, [], []
+    depth = 0
+    for first, last, body in joined[1:]:
+        word = body.split()[0].lower() if body.split() else ""
+        if word.startswith(".subckt"):
+            depth += 1
+        elif word.startswith(".ends"):
+            depth -= 1
         elif word == ".model":
             parts = body.replace("(", " ").split()
             if len(parts) >= 3:
                 models[parts[1].lower()] = (parts[2].lower(), first, last)
         elif depth == 0 and word and word[0] == "a":
             instances.append((first, last) + code_model_ports(body))
-            drop = True
+            keep[first:last + 1] = [False] * (last - first + 1)
         elif depth == 0 and word and word[0].isalpha():
             elements.append((first, last, body.split()[0], element_nodes(body)))
-        if drop:
-            keep[first:last + 1] = [False] * (last - first + 1)
-    if control:
-        raise DeckError("a .control block without its .endc")
     if not instances:
         raise DeckError("the deck holds no code model to leave out")
 
@@ -330,32 +344,6 @@ def split_counter(text, probe="osc"):
             raise DeckError(f"{name} reads {sorted(driven.intersection(tied))[0]}, which a code model drives")
     if not any(probe.lower() in [node.lower() for node in nodes] for _, _, _, nodes in elements):
         raise DeckError(f"no analog element is connected to {probe}")
-    return "\n".join(line for line, kept in zip(lines, keep) if kept) + "\n"
-
-
-def strip_control(text):
-    """The run deck without its .control block and its closing .end, everything else kept."""
-    lines, joined = logical_lines(text)
-    keep = [True] * len(lines)
-    depth, control = 0, False
-    for first, last, body in joined[1:]:
-        word = body.split()[0].lower() if body.split() else ""
-        drop = False
-        if control:
-            drop = True
-            control = word != ".endc"
-        elif word == ".control":
-            drop = control = True
-        elif word.startswith(".subckt"):
-            depth += 1
-        elif word.startswith(".ends"):
-            depth -= 1
-        elif word == ".end" and depth == 0:
-            drop = True
-        if drop:
-            keep[first:last + 1] = [False] * (last - first + 1)
-    if control:
-        raise DeckError("a .control block without its .endc")
     return "\n".join(line for line, kept in zip(lines, keep) if kept) + "\n"
 
 
