@@ -28,6 +28,7 @@ GAP_PS = 8 * CLOCK_PS
 SEED = 1
 JITTER = 0.03
 PARTS = ("short", "long")
+DUAL_SWEEP_TOP = 1e6
 
 
 class BenchError(Exception):
@@ -318,9 +319,10 @@ def long_cases(stimulus, table, large):
     stimulus.case("overflow_resume")
     stimulus.periods(table["ss"][0], 2 * 16 + 1)
 
-    # six periods of every row at one period a gate, so each row holds one group
+    # six periods of every row at one period a gate, so each row holds one group; every row of ss, whose
+    # periods are the longest, and up to 1 MOhm at tt and ff, since the logic sees only the lengths
     for corner in CORNERS:
-        rows = table[corner]
+        rows = [row for row in table[corner] if corner == "ss" or row[0] <= DUAL_SWEEP_TOP]
         stimulus.case(f"dual_sweep_{corner}")
         stimulus.enter_dual(rows[0], 0)
         for row in rows:

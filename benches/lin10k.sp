@@ -18,7 +18,11 @@ foreach r 1e6 1e4
   alterparam rsen = $r
   reset
   let tper = 4 * $r * 8e-12
-  let tstop = 8 * tper
+  * the fourth rise comes 6.6 nominal periods in at 10 kOhm and ss, and 6.4 at most above
+  let tstop = 7 * tper
+  if $r < 1e5
+    let tstop = 8 * tper
+  end
   let tmax = tper / 1000
   let tstep = tmax / 10
   * pass 1 finds the reversals, pass 2 holds the step near each to what the comparator's

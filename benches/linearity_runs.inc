@@ -16,7 +16,8 @@ foreach r 1e6 1e5 1e7 1e8
   alterparam rsen = $r
   reset
   let tper = 4 * $r * 8e-12
-  let tstop = 8 * tper
+  * the fourth rise comes 6.4 nominal periods in at most, at 100 MOhm and ss
+  let tstop = 7 * tper
   let rises = 4
   if dual = 0
     let tstop = 3 * tper

@@ -17,12 +17,13 @@ let index = 0
 foreach r 1e6 1e5
   alterparam rsen = $r
   reset
+  * at tt the fourth rise of 1 MOhm comes 5.6 nominal periods in and the second of 100 kOhm 2.2
   let tper = 4 * $r * 8e-12
   let rises = 4
-  let tstop = 8 * tper
+  let tstop = 6.2 * tper
   if index = 1
     let rises = 2
-    let tstop = 3 * tper
+    let tstop = 2.6 * tper
   end
   let tmax = tper / 1000
   let tstep = tmax / 10

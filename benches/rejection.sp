@@ -19,7 +19,7 @@ foreach c 2e-12 0.5e-12 4e-12
   alterparam sensor_shunt = $c
   reset
   let tper = 4 * r * 8e-12
-  let tstop = 8 * tper
+  let tstop = 7 * tper
   let tmax = tper / 1000
   let tstep = tmax / 10
   * pass 1 finds the reversals, pass 2 holds the step near each to what the comparator's

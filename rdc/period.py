@@ -21,11 +21,15 @@ FLOOR = 0.1e-9
 
 # shares of the nominal period: edges before SETTLE are the start settling, a level shorter
 # than SHORTEST is a runt, and the fine-step windows reach REACH either side of a reversal, or
-# REACH_STEPS fine steps where that is more. The coarse pass's reversals can lie up to about two of
-# its steps from the fine pass's at 100 MOhm (5.7 us at ff), and much closer below (2.4 ns at 1 MOhm).
+# REACH_STEPS fine steps where that is more, and REACH_HIGH above HIGH ohm. In the sign-off runs the
+# coarse pass's reversals lay within a 3000th of the period of the fine pass's at 100 kOhm and
+# 1 MOhm, within a 740th at 10 kOhm (which the fifty steps cover), but a 706th at 10 MOhm and a
+# 520th at 100 MOhm, at ff.
 SETTLE = 1 / 20
 SHORTEST = 1 / 10
-REACH = 1 / 250
+REACH = 1 / 1000
+REACH_HIGH = 1 / 250
+HIGH = 1.5e6
 REACH_STEPS = 50
 
 
@@ -97,7 +101,8 @@ def reach(period, resistance):
     """How far the fine-step window reaches either side of a reversal, s."""
     if period <= 0:
         raise ValueError("the period must be positive")
-    return max(REACH * period, REACH_STEPS * fine_step(resistance))
+    share = REACH_HIGH if resistance > HIGH else REACH
+    return max(share * period, REACH_STEPS * fine_step(resistance))
 
 
 def reversals(times, values, level):

@@ -134,10 +134,12 @@ def test_fine_step_follows_the_ramp():
     assert done.returncode == 0 and float(done.stdout) == pytest.approx(5e-9)
 
 
-def test_reach_is_a_250th_of_the_period_or_fifty_fine_steps():
-    assert period.reach(32e-6, 1e6) == pytest.approx(128e-9)
+def test_reach_is_a_share_of_the_period_or_fifty_fine_steps():
+    # a thousandth up to 1 MOhm, a 250th above
+    assert period.reach(32e-6, 1e6) == pytest.approx(32e-9)
     assert period.reach(3.2e-6, 1e6) == pytest.approx(25e-9)
     assert period.reach(320e-9, 1e4) == pytest.approx(5e-9)
+    assert period.reach(320e-6, 1e7) == pytest.approx(1.28e-6)
     assert period.reach(3.2e-3, 1e8) == pytest.approx(12.8e-6)
     with pytest.raises(ValueError):
         period.reach(0.0, 1e6)
@@ -164,7 +166,7 @@ def test_command_line_cycle_fails_on_runt_and_garbage():
 
 def test_command_line_marks(tmp_path):
     raw = tmp_path / "marks.raw"
-    # 1 MOhm asks for 0.5 ns steps, and 50 of them, 25 ns, reach further than a 250th of 3.2 us
+    # 1 MOhm asks for 0.5 ns steps, and 50 of them, 25 ns, reach further than a thousandth of 3.2 us
     done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
                "--out", raw)
     assert done.returncode == 0
@@ -269,15 +271,15 @@ def test_command_line_coarse_runs_the_channel_alone(tmp_path):
     done = run("coarse", deck, "--wave", tmp_path / "coarse", "--level", 0.9, "--period", PERIOD,
                "--resistance", 1e5, "--stop", 14e-6, "--after", 2.1e-6, "--tail", 0.5e-6, "--out", raw)
     assert done.returncode == 0, done.stderr
-    # the gate runs from the rise at 3.71 us to the one at 6.91 us, then the 12.8 ns reach and the tail
-    assert float(done.stdout) == pytest.approx(6.91e-6 + 12.8e-9 + 0.5e-6, rel=1e-3)
+    # the gate runs from the rise at 3.71 us to the one at 6.91 us, then the 5 ns reach and the tail
+    assert float(done.stdout) == pytest.approx(6.91e-6 + 5e-9 + 0.5e-6, rel=1e-3)
     coarse = (tmp_path / "coarse.sp").read_text()
     assert "aadc" not in coarse and "aclock" not in coarse and "rclk" not in coarse
     found = period.reversals(*period.read_wrdata(tmp_path / "coarse"), 0.9)
     assert [round(time * 1e6, 2) for time, _ in found[:3]] == [0.51, 1.47, 3.71]
-    # five reversals before the stop, 257 steps of 0.1 ns across each window, and both ends
+    # five reversals before the stop, 101 steps of 0.1 ns across each window, and both ends
     count = int(raw.read_text().splitlines()[5].split(":")[1])
-    assert count == 2 * (5 * 257 + 2)
+    assert count == 2 * (5 * 101 + 2)
 
 
 def test_command_line_coarse_fails_on_a_bad_deck(tmp_path):
