@@ -13,17 +13,18 @@ let rf = vector(2)
 let first = vector(2)
 let second = vector(2)
 let index = 0
-* 1 MOhm runs on to one period at the second threshold, 100 kOhm ends after its first
+* 1 MOhm runs on to one period at the second threshold, 100 kOhm ends after its first, each taken
+* from the first fall to the second at the first threshold
 foreach r 1e6 1e5
   alterparam rsen = $r
   reset
-  * at tt the fourth rise of 1 MOhm comes 5.6 nominal periods in and the second of 100 kOhm 2.2
+  * at tt the third rise of 1 MOhm comes 4.3 nominal periods in and the second fall of 100 kOhm 1.7
   let tper = 4 * $r * 8e-12
-  let rises = 4
-  let tstop = 6.2 * tper
+  set through = "--through-rise 3"
+  let tstop = 4.8 * tper
   if index = 1
-    let rises = 2
-    let tstop = 2.6 * tper
+    set through = "--through-fall 2"
+    let tstop = 2.1 * tper
   end
   let tmax = tper / 1000
   let tstep = tmax / 10
@@ -32,17 +33,17 @@ foreach r 1e6 1e5
   alter @vmark[pwl] = [ 0 0 $&tstop 0 ]
   tran $&tstep $&tstop 0 $&tmax
   wrdata coarse v(osc)
-  set fine_stop = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance $r --stop $&tstop --out marks.raw --through-rise $&rises`
+  set fine_stop = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance $r --stop $&tstop --out marks.raw $through`
   load marks.raw
   alter @vmark[pwl] = marks
   tran $&tstep $fine_stop 0 $&tmax
   wrdata fine v(osc)
-  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance $r` )
+  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --from-fall --level $&half --period $&tper --reference coarse --resistance $r` )
   let rf[index] = $r / $cycle[2]
   let first[index] = $cycle[2]
   if index = 0
     let after = $cycle[1] + $cycle[2] + tper / 20
-    set later = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance $r --after $&after` )
+    set later = ( `python3 $ROOT/rdc/period.py cycle fine --first-rise --level $&half --period $&tper --reference coarse --resistance $r --after $&after` )
     let second[index] = $later[2]
   end
   let index = index + 1

@@ -10,8 +10,16 @@ at each crossing, so the channel oscillates with the period
 
 where G = 0.5 is set by resistor ratios, C is the integrating capacitor and Cp the sensor's shunt
 capacitance. T does not depend on va or on the supply. A reciprocal counter counts the clock over
-1, 4 or 16 periods into a 24-bit code. One trim at 1 MOhm, 27 C and 1.8 V sets the scale of each
+1, 4, 16 or 64 periods into a 24-bit code. One trim at 1 MOhm, 27 C and 1.8 V sets the scale of each
 die, and the channel then converts 100 kOhm to 100 MOhm within 2 % at every corner.
+
+A second threshold, G2 = 0.75, selected by the input gsel, gives a two-threshold mode. The counter
+then alternates gates at G1 = 0.5 and G2, and
+
+    T(G2) - T(G1) = 4·R·C·(G2 - G1)
+
+holds no Cp and no loop delay, so the reading no longer depends on the sensor's shunt capacitance,
+and the first gate also gives Cp.
 
 The channel is built in SKY130 for a supply of 1.62 to 1.98 V and -40 to 85 C. The integrator
 op-amp, its capacitor, the comparator and the dividers with their switches form the drawn core
@@ -37,7 +45,8 @@ Block diagram
            |       +---->| rdc_cmp |<-----------------------------------------------+
            +-------------|         |--> osc --> rdc_counter --> code, valid, ovf
                          +---------+
-        rdc_bias: beta multiplier with start-up, 5 uA each to rdc_ota, rdc_buf and rdc_cmp
+        rdc_bias: beta multiplier with start-up, 5 uA each to rdc_ota and rdc_buf, 7.5 uA to rdc_cmp
+        gsel from rdc_counter to rdc_sw selects the threshold pair: vcm -+ va/2 or vcm -+ 3·va/4
 
 Rz, a poly resistor in series with the capacitor, makes the integrator output lead the capacitor
 voltage, so the comparator fires early by about the loop delay and the delay cancels to first
@@ -78,6 +87,11 @@ Pins
      - output
      - CMOS
      - oscillator output, high while the excitation is high
+   * - gsel
+     - input
+     - CMOS, vdda
+     - threshold select: low for G1 = 0.5 (0.7 V and 1.1 V), high for G2 = 0.75 (0.6 V and 1.2 V);
+       driven by rdc_counter
 
 .. list-table:: rdc_counter
    :header-rows: 1
@@ -93,7 +107,10 @@ Pins
      - reset, asserted asynchronously and released through a two-flip-flop synchroniser
    * - nsel[1:0]
      - input
-     - gate of 1, 4 or 16 periods (0, 1, 2; 3 acts as 2), a static pin registered twice
+     - gate of 1, 4, 16 or 64 periods (0 to 3), a static pin registered twice
+   * - dual
+     - input
+     - two-threshold mode, a static pin registered twice
    * - osc
      - input
      - oscillator, synchronised by two flip-flops
@@ -106,6 +123,15 @@ Pins
    * - ovf
      - output
      - set with valid when the count reached 2^24 - 1
+   * - gsel
+     - output
+     - threshold of the gate in progress (1 for G2), to rdc_channel; 0 while dual is low
+   * - tag_g2
+     - output
+     - threshold of the gate whose code is loaded, loaded with code
+   * - tag_pos[1:0]
+     - output
+     - place of that gate in its group of four (0 to 3), loaded with code; 0 while dual is low
 
 Operation
 ---------
@@ -119,6 +145,36 @@ A code is the gate length in clock cycles to within one count: code = N·T·f wi
 periods of the gate and f = 32 MHz. After reset, after a change of nsel and after an overflow, the
 counter waits for the next real rising edge, and valid follows a complete gate only.
 
+Two-threshold mode
+~~~~~~~~~~~~~~~~~~
+
+With dual high the counter runs gates in groups of four, at G1, G2, G2 and G1 (tag_pos 0 to 3), and
+starts the next group at G1 again. gsel changes on the clock edge that loads the code of the gate
+before, 2 to 3 clock cycles after the osc edge that ends it. The period that starts at that edge
+holds the change, so the counter drops it and starts the next gate at the following rising edge.
+Between two gates at one threshold no period is dropped. A group of N-period gates thus takes
+4·N + 2 periods. A sensor whose resistance changes linearly in time enters the group's two G2 gates
+and its two G1 gates with the same mean, and cancels from their difference. After reset, after a
+change of nsel or dual and after an overflow, a new group starts at G1 and the counter drops one
+more period if gsel had to change. An overflow gives the code of all ones with ovf and the tags of
+its gate, so the host discards the group that holds it.
+
+With c0 to c3 the codes of one group in tag_pos order and N its gate, the group gives
+
+    D = (c1 + c2 - c0 - c3) / (2·N)        A = (c0 + c3) / (2·N)
+
+D/f is T(G2) - T(G1) and A/f is T(G1), with f = 32 MHz. The trim at 1 MOhm gives D_t and A_t, and
+
+    R = 1 MOhm · D / D_t
+    K = C·(G2 - G1) = D_t / (4·f·1 MOhm)
+    Cp = (G1/(G2 - G1))·K - A / (4·f·R) = 2·K - A / (4·f·R)
+
+The ratio G1/(G2 - G1) = 2 is the drawn ratio of the dividers' equal halves and is not trimmed. The
+trim takes any fixture's Cp. While vout ramps the op-amp's finite gain-bandwidth holds the summing
+node a little off vcm, which acts as a resistance of about 0.4 kOhm in series with the sensor (0.33
+to 0.51 kOhm over the corners) and does not cancel between thresholds. A host may take 0.38 kOhm off
+R below 100 kOhm. The figures below are without that correction.
+
 Trim
 ~~~~
 
@@ -127,9 +183,10 @@ the code read at the trim point and N_t its gate,
 
     R = 1 MOhm · (code / N) / (code_t / N_t)
 
-The trim absorbs C, G, the sensor's shunt capacitance Cp and the drive amplitude. Cp must be the
-sensor's in use, since R·f moves 11.7 % for each pF at tt (model bench, cp_sensitivity_pct_per_pf).
-Every accuracy figure below applies after this trim.
+The trim absorbs C, G, the sensor's shunt capacitance Cp and the drive amplitude. In the default
+mode Cp must be the sensor's in use, since R·f moves about 11.8 % for each pF at tt (model bench,
+cp_sensitivity_pct_per_pf). The two-threshold mode is trimmed as given above. Every accuracy figure
+below applies after the trim.
 
 Gate length and full scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -144,28 +201,54 @@ capacitors and lowest on one with high capacitors.
 
    * - nsel
      - Periods
-     - Full scale, typical die (tt)
-     - Full scale, capacitors high (ss)
+     - Full scale at G1, tt
+     - Full scale at G1, ss (capacitors high)
+     - Full scale at G2, tt
+     - Full scale at G2, ss
      - Gate at 100 MOhm, tt
+     - Group at 100 MOhm, tt
      - Mean code at 100 kOhm, tt
    * - 0
      - 1
-     - 15.2 GOhm
-     - 13.3 GOhm
-     - 3.5 ms
-     - 110.6
+     - 15.3 GOhm
+     - 13.4 GOhm
+     - 9.46 GOhm
+     - 8.33 GOhm
+     - 3.43 ms
+     - 27 ms
+     - 109.4
    * - 1
      - 4
-     - 3.79 GOhm
-     - 3.31 GOhm
-     - 13.8 ms
-     - 442
-   * - 2, 3
+     - 3.82 GOhm
+     - 3.34 GOhm
+     - 2.36 GOhm
+     - 2.08 GOhm
+     - 13.7 ms
+     - 81 ms
+     - 438
+   * - 2
      - 16
-     - 0.947 GOhm
-     - 0.828 GOhm
-     - 55.4 ms
-     - 1770
+     - 0.956 GOhm
+     - 0.834 GOhm
+     - 0.591 GOhm
+     - 0.521 GOhm
+     - 54.9 ms
+     - 0.30 s
+     - 1750
+   * - 3
+     - 64
+     - 0.239 GOhm
+     - 0.209 GOhm
+     - 0.148 GOhm
+     - 0.130 GOhm
+     - 0.22 s
+     - 1.16 s
+     - 6999
+
+In the two-threshold mode the G2 gate sets the full scale, and a group of N-period gates takes
+(2·N + 1)·(T(G1) + T(G2)) with its two dropped periods (T(G2) = 5.54 ms at 100 MOhm, tt). At
+10 kOhm one period at G1 is about 11 counts and the difference of a group's gates about 7 counts a
+period, so nsel = 3 is advised there.
 
 Open and shorted sensor
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -333,12 +416,12 @@ Noise
 The figures below are estimates. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the model integrates .noise spectra at the operating point: the noise between vout and
 vth (the integrator, the sensor and the divider tap) and the comparator's own input-referred noise,
-each up to the comparator's bandwidth, which the bench prints (noise_band_hz, 4.9 MHz at tt). Each
+each up to the comparator's bandwidth, which the bench prints (noise_band_hz, 5.9 MHz at tt). Each
 crossing inside a gate decides when the next half period starts, so a gate of N periods collects
 (8N - 2) times the variance of one crossing (rdc/model.py). The table gives rms jitter of one period
 at tt (``make model-sweep``, doc/results/model_sweep.csv).
 
-.. list-table:: Period jitter, estimates (model sweep, tt)
+.. list-table:: Period jitter at G1, estimates (model sweep, tt)
    :header-rows: 1
 
    * - R
@@ -349,36 +432,38 @@ at tt (``make model-sweep``, doc/results/model_sweep.csv).
      - Total
      - Relative
    * - 100 kOhm
-     - 3.45 us
+     - 3.42 us
      - 0.13 ns
-     - 1.5 ns
-     - 0.71 ns
      - 1.7 ns
-     - 4.9e-4
-   * - 1 MOhm
-     - 34.5 us
-     - 1.3 ns
-     - 16 ns
-     - 7.2 ns
-     - 18 ns
-     - 5.1e-4
-   * - 10 MOhm
-     - 345 us
-     - 13 ns
-     - 165 ns
-     - 73 ns
-     - 181 ns
-     - 5.2e-4
-   * - 100 MOhm
-     - 3.45 ms
-     - 132 ns
-     - 1.7 us
-     - 0.74 us
-     - 1.8 us
+     - 0.69 ns
+     - 1.8 ns
      - 5.4e-4
+   * - 1 MOhm
+     - 34.3 us
+     - 1.3 ns
+     - 18 ns
+     - 7.0 ns
+     - 19 ns
+     - 5.5e-4
+   * - 10 MOhm
+     - 343 us
+     - 13 ns
+     - 180 ns
+     - 71 ns
+     - 194 ns
+     - 5.6e-4
+   * - 100 MOhm
+     - 3.43 ms
+     - 131 ns
+     - 1.8 us
+     - 0.73 us
+     - 2.0 us
+     - 5.8e-4
 
 The noise at the crossings dominates, and the share of one reading falls as the square root of the
-gate grows: at nsel = 2 (16 periods) the estimate is about 1.5e-4 of the reading.
+gate grows: at nsel = 2 (16 periods) the estimate is about 1.6e-4 of the reading. A two-threshold
+reading is the difference of two such gates, about 0.35 of T(G1) at 100 kOhm, so its share of the
+reading is about 2.7 times that of one gate.
 
 Error terms
 ~~~~~~~~~~~
@@ -395,37 +480,37 @@ change with R, supply and temperature remains.
      - ss
      - ff
    * - Cp charge step (-4·R·Cp)
-     - -23.2
-     - -20.3
-     - -26.7
+     - -23.3
+     - -20.4
+     - -27.0
    * - Drive amplitudes (buffer levels)
-     - 0.32
-     - 0.13
-     - 0.86
+     - -0.33
+     - -0.34
+     - -0.19
    * - Op-amp (finite gain, summing-node step with output current)
      - 0.19
      - 0.24
      - 0.19
    * - Comparator delay
-     - 0.17
-     - 0.20
-     - 0.16
+     - 0.15
+     - 0.19
+     - 0.13
    * - Comparator trip points
-     - 0.011
      - 0.014
-     - 0.021
+     - 0.006
+     - 0.024
    * - Buffer step delay
-     - 0.04
-     - 0.08
      - 0.03
+     - 0.05
+     - 0.02
    * - Summing-node excursion
      - 0.03
      - 0.03
      - 0.03
    * - Rz lead (-4·Rz·Ceff)
-     - -0.32
-     - -0.34
-     - -0.29
+     - -0.33
+     - -0.35
+     - -0.30
    * - Divider ratio
      - 0.00
      - 0.00
@@ -437,7 +522,10 @@ change with R, supply and temperature remains.
 
 The shares are from ``make model-sweep`` (doc/results/model_figures.csv). The divider ratio enters
 at its drawn value. Its spread, from a fixed-seed mismatch run of 100 copies of rdc_sw in the model
-bench, is 0.26 % (1 sigma) of G, or 0.32 % of R·f before the trim, which the trim absorbs. No junction
+bench, is 0.12 % (1 sigma) of G, or 0.15 % of R·f before the trim, which the trim absorbs. The ratio
+G1/(G2 - G1) that the two-threshold mode's Cp read-out rests on spreads by 0.42 % and 0.45 % on the
+high and low dividers, and by 0.30 % for their mean, which the period follows (about 0.03 pF of Cp).
+No junction
 touches the summing node and the kit's models give the op-amp's input gates no leakage, so the
 leakage figure is the simulator's floor (a few fA) and the term is zero at every corner, 85 C
 included. The pad and its protection belong to the chip that integrates the channel, which must add
@@ -445,9 +533,10 @@ their leakage at 100 MOhm. Ceff/C, the share of C that Rz's lead acts on, is 0.9
 at tt, ss and ff, inside its bounds of (C - Cp)/C and 1.
 
 The excitation amplitude cancels from the period to first order. With va at 0.3, 0.4 and 0.5 V at
-tt, R·f at 1 MOhm reads 2.89421, 2.89510 and 2.89524 · 10^10 Ohm·Hz, within -0.031 % and +0.005 % of
+tt, R·f at 1 MOhm reads 2.92003, 2.91502 and 2.91174 · 10^10 Ohm·Hz, within +0.17 % and -0.11 % of
 its value at 0.4 V (``make va-sweep``, doc/results/va_sweep.csv). At 10 kOhm the residual loop delay
-does depend on va: R·f there stands +0.16, -1.09 and -2.34 % from its 1 MOhm value, so the trim holds
+does depend on va: R·f there stands +2.78, +1.79 and +0.85 % from its 1 MOhm value, and the
+two-threshold reading -4.03, -4.05 and -4.51 %, so the trim holds
 for the va it was taken at.
 
 Counter

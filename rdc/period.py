@@ -21,15 +21,12 @@ FLOOR = 0.1e-9
 
 # shares of the nominal period: edges before SETTLE are the start settling, a level shorter
 # than SHORTEST is a runt, and the fine-step windows reach REACH either side of a reversal, or
-# REACH_STEPS fine steps where that is more, and REACH_HIGH above HIGH ohm. In the sign-off runs the
-# coarse pass's reversals lay within a 3000th of the period of the fine pass's at 100 kOhm and
-# 1 MOhm, within a 740th at 10 kOhm (which the fifty steps cover), but a 706th at 10 MOhm and a
-# 520th at 100 MOhm, at ff.
+# REACH_STEPS fine steps where that is more. In the sign-off runs the coarse pass's reversals lay up
+# to a 710th of the period from the fine pass's at 1 MOhm (ff, 85 C), a 706th at 10 MOhm and a 520th
+# at 100 MOhm (ff), and a 740th at 10 kOhm (ss), which the fifty steps cover.
 SETTLE = 1 / 20
 SHORTEST = 1 / 10
-REACH = 1 / 1000
-REACH_HIGH = 1 / 250
-HIGH = 1.5e6
+REACH = 1 / 250
 REACH_STEPS = 50
 
 
@@ -101,8 +98,7 @@ def reach(period, resistance):
     """How far the fine-step window reaches either side of a reversal, s."""
     if period <= 0:
         raise ValueError("the period must be positive")
-    share = REACH_HIGH if resistance > HIGH else REACH
-    return max(share * period, REACH_STEPS * fine_step(resistance))
+    return max(REACH * period, REACH_STEPS * fine_step(resistance))
 
 
 def reversals(times, values, level):
@@ -141,12 +137,18 @@ def refuse_runts(found, after, shortest):
             raise WaveformError(f"a level from {start:.6e} s lasts {end - start:.3e} s, less than {shortest:.3e} s")
 
 
-def cycle(found, after, first_rise=False):
+def cycle(found, after, first_rise=False, from_fall=False):
     """Start and length of the first whole cycle after the given time, from rise to rise.
 
     The cycle starts at the first rise that follows the first fall after that time, or with
-    first_rise at the first rise itself (a counter gate that opens on the first rising edge).
+    first_rise at the first rise itself (a counter gate that opens on the first rising edge). With
+    from_fall it runs from the first fall after that time to the next fall.
     """
+    if from_fall:
+        falls = [time for time, edge in found if edge == "fall" and time > after]
+        if len(falls) < 2:
+            raise WaveformError(f"{len(falls)} falling edges after {after:.6e} s; a period needs two")
+        return falls[0], falls[1] - falls[0]
     start = after
     if not first_rise:
         falls = [time for time, edge in found if edge == "fall" and time > after]
@@ -180,14 +182,14 @@ def marks(found, reach, step, stop):
     return pairs
 
 
-def rise_stop(found, count, after, reach):
-    """End of a pass that must take in the given number of rising edges after a time, plus reach."""
+def edge_stop(found, count, after, reach, edge="rise"):
+    """End of a pass that must take in the given number of edges of one kind after a time, plus reach."""
     if count < 1:
-        raise ValueError("the count of rising edges must be at least one")
-    rises = [time for time, edge in found if edge == "rise" and time > after]
-    if len(rises) < count:
-        raise WaveformError(f"{len(rises)} rising edges after {after:.6e} s; the pass needs {count}")
-    return rises[count - 1] + reach
+        raise ValueError(f"the count of {edge} edges must be at least one")
+    times = [time for time, kind in found if kind == edge and time > after]
+    if len(times) < count:
+        raise WaveformError(f"{len(times)} {edge} edges after {after:.6e} s; the pass needs {count}")
+    return times[count - 1] + reach
 
 
 def write_raw(path, name, values):
@@ -417,12 +419,14 @@ def main(argv=None):
     window.add_argument("--out", type=Path, required=True, help="raw file that holds the vector marks")
     window.add_argument("--through-rise", type=int, help="end the marks a reach after this rising edge, counted "
                                                          "from a twentieth of the period, and print that time")
+    window.add_argument("--through-fall", type=int, help="the same with falling edges")
 
     single = commands.add_parser("cycle", help="one period, refusing runts and unresolved reversals")
     single.add_argument("--after", type=float, help="edges before this time are left out, s (default a "
                                                     "twentieth of the period)")
     single.add_argument("--reference", type=Path, help="waveform whose reversals placed the fine steps")
     single.add_argument("--first-rise", action="store_true", help="start at the first rise after --after")
+    single.add_argument("--from-fall", action="store_true", help="run from the first fall after --after to the next")
     single.add_argument("--resistance", type=float, help="sensor, ohm; sets the reach of the fine-step windows")
 
     step = commands.add_parser("step", help="print the fine step for a sensor resistance")
@@ -488,11 +492,15 @@ def main(argv=None):
             found = debounce(reversals(times, values, args.level), SHORTEST * args.period)
             stop = args.stop
             window = reach(args.period, args.resistance)
-            if args.through_rise is not None:
-                stop = min(stop, rise_stop(found, args.through_rise, SETTLE * args.period, window))
+            through = [(count, edge) for count, edge in ((args.through_rise, "rise"), (args.through_fall, "fall"))
+                       if count is not None]
+            if len(through) > 1:
+                raise ValueError("--through-rise and --through-fall exclude each other")
+            for count, edge in through:
+                stop = min(stop, edge_stop(found, count, SETTLE * args.period, window, edge))
             pairs = marks(found, window, fine_step(args.resistance), stop)
             write_raw(args.out, "marks", pairs)
-            print(f"{stop:.12e}" if args.through_rise is not None else f"{len(pairs) // 2} breakpoints")
+            print(f"{stop:.12e}" if through else f"{len(pairs) // 2} breakpoints")
         else:
             after = SETTLE * args.period if args.after is None else args.after
             checked = min(after, SETTLE * args.period)
@@ -509,7 +517,7 @@ def main(argv=None):
                     raise WaveformError(f"{len(rises)} rising edges after {args.after:.6e} s; {args.count} asked for")
                 print(" ".join(f"{time:.12e}" for time in rises[:args.count]))
             else:
-                start, length = cycle(found, after, args.first_rise)
+                start, length = cycle(found, after, args.first_rise, args.from_fall)
                 print(f"{start:.12e} {length:.12e}")
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -135,8 +135,7 @@ def test_fine_step_follows_the_ramp():
 
 
 def test_reach_is_a_share_of_the_period_or_fifty_fine_steps():
-    # a thousandth up to 1 MOhm, a 250th above
-    assert period.reach(32e-6, 1e6) == pytest.approx(32e-9)
+    assert period.reach(32e-6, 1e6) == pytest.approx(128e-9)
     assert period.reach(3.2e-6, 1e6) == pytest.approx(25e-9)
     assert period.reach(320e-9, 1e4) == pytest.approx(5e-9)
     assert period.reach(320e-6, 1e7) == pytest.approx(1.28e-6)
@@ -166,7 +165,7 @@ def test_command_line_cycle_fails_on_runt_and_garbage():
 
 def test_command_line_marks(tmp_path):
     raw = tmp_path / "marks.raw"
-    # 1 MOhm asks for 0.5 ns steps, and 50 of them, 25 ns, reach further than a thousandth of 3.2 us
+    # 1 MOhm asks for 0.5 ns steps, and 50 of them, 25 ns, reach further than a 250th of 3.2 us
     done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
                "--out", raw)
     assert done.returncode == 0
@@ -271,15 +270,15 @@ def test_command_line_coarse_runs_the_channel_alone(tmp_path):
     done = run("coarse", deck, "--wave", tmp_path / "coarse", "--level", 0.9, "--period", PERIOD,
                "--resistance", 1e5, "--stop", 14e-6, "--after", 2.1e-6, "--tail", 0.5e-6, "--out", raw)
     assert done.returncode == 0, done.stderr
-    # the gate runs from the rise at 3.71 us to the one at 6.91 us, then the 5 ns reach and the tail
-    assert float(done.stdout) == pytest.approx(6.91e-6 + 5e-9 + 0.5e-6, rel=1e-3)
+    # the gate runs from the rise at 3.71 us to the one at 6.91 us, then the 12.8 ns reach and the tail
+    assert float(done.stdout) == pytest.approx(6.91e-6 + 12.8e-9 + 0.5e-6, rel=1e-3)
     coarse = (tmp_path / "coarse.sp").read_text()
     assert "aadc" not in coarse and "aclock" not in coarse and "rclk" not in coarse
     found = period.reversals(*period.read_wrdata(tmp_path / "coarse"), 0.9)
     assert [round(time * 1e6, 2) for time, _ in found[:3]] == [0.51, 1.47, 3.71]
-    # five reversals before the stop, 101 steps of 0.1 ns across each window, and both ends
+    # five reversals before the stop, 257 steps of 0.1 ns across each window, and both ends
     count = int(raw.read_text().splitlines()[5].split(":")[1])
-    assert count == 2 * (5 * 101 + 2)
+    assert count == 2 * (5 * 257 + 2)
 
 
 def test_command_line_coarse_fails_on_a_bad_deck(tmp_path):
@@ -322,19 +321,31 @@ def test_command_line_cycle_refuses_a_reversal_outside_every_window(tmp_path):
     assert done.returncode == 0
 
 
-def test_rise_stop_counts_rises_after_the_time():
+def test_edge_stop_counts_edges_of_one_kind_after_the_time():
     found = [(1e-6, "fall"), (2e-6, "rise"), (3e-6, "fall"), (4e-6, "rise"), (5e-6, "fall"), (6e-6, "rise")]
-    assert period.rise_stop(found, 1, 0.0, 1e-8) == pytest.approx(2e-6 + 1e-8)
-    assert period.rise_stop(found, 2, 2.5e-6, 1e-8) == pytest.approx(6e-6 + 1e-8)
+    assert period.edge_stop(found, 1, 0.0, 1e-8) == pytest.approx(2e-6 + 1e-8)
+    assert period.edge_stop(found, 2, 2.5e-6, 1e-8) == pytest.approx(6e-6 + 1e-8)
+    assert period.edge_stop(found, 2, 0.0, 1e-8, "fall") == pytest.approx(3e-6 + 1e-8)
     with pytest.raises(period.WaveformError):
-        period.rise_stop(found, 3, 2.5e-6, 1e-8)
+        period.edge_stop(found, 3, 2.5e-6, 1e-8)
     with pytest.raises(ValueError):
-        period.rise_stop(found, 0, 0.0, 1e-8)
+        period.edge_stop(found, 0, 0.0, 1e-8)
+
+
+def test_cycle_from_a_fall_runs_to_the_next_fall():
+    found = [(1e-6, "fall"), (2e-6, "rise"), (3.1e-6, "fall"), (4e-6, "rise"), (5.3e-6, "fall")]
+    assert period.cycle(found, 0.5e-6, from_fall=True) == pytest.approx((1e-6, 2.1e-6))
+    assert period.cycle(found, 1.5e-6, from_fall=True) == pytest.approx((3.1e-6, 2.2e-6))
+    # rise to rise from the first fall, as before
+    assert period.cycle(found, 0.5e-6) == pytest.approx((2e-6, 2e-6))
+    with pytest.raises(period.WaveformError):
+        period.cycle(found, 3.5e-6, from_fall=True)
 
 
 def test_command_line_marks_through_a_rise(tmp_path):
     raw = tmp_path / "marks.raw"
     # rises at 0.5 us and 3.7 us follow a twentieth of the period; the second plus the 25 ns reach ends the marks
+    # (a 250th of 3.2 us is less than fifty 0.5 ns steps)
     done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
                "--out", raw, "--through-rise", 2)
     assert done.returncode == 0
@@ -389,3 +400,20 @@ def test_command_line_rises_lists_the_rising_edges(tmp_path):
     done = run("rises", SPLIT, "--level", 0.9, "--period", PERIOD, "--after", 0, "--count", 2,
                "--reference", SPLIT, "--resistance", 1e6)
     assert done.returncode != 0 and done.stdout == ""
+
+
+def test_command_line_marks_through_a_fall(tmp_path):
+    raw = tmp_path / "marks.raw"
+    # falls at 1.46 us and 4.66 us; the second plus the 25 ns reach ends the marks
+    done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
+               "--out", raw, "--through-fall", 2)
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == pytest.approx(4.66e-6 + 25e-9, rel=1e-3)
+    done = run("marks", WAVE, "--level", 0.9, "--period", PERIOD, "--resistance", 1e6, "--stop", 14e-6,
+               "--out", raw, "--through-fall", 2, "--through-rise", 2)
+    assert done.returncode != 0 and not raw.exists()
+    done = run("cycle", WAVE, "--level", 0.9, "--period", PERIOD, "--from-fall", "--reference", WAVE,
+               "--resistance", 1e6)
+    assert done.returncode == 0
+    start, length = map(float, done.stdout.split())
+    assert start == pytest.approx(1.46e-6, rel=1e-3) and length == pytest.approx(PERIOD, rel=1e-4)
