@@ -22,7 +22,7 @@ let temperatures[3] = 85
 let supplies[4] = 1.98
 let temperatures[4] = 85
 let tper = 4 * 1e6 * 8e-12
-let tstop = 2.5 * tper
+let tstop = 3 * tper
 let tmax = tper / 1000
 let tstep = tmax / 10
 let index = 0
@@ -37,12 +37,12 @@ while index < 5
   alter @vmark[pwl] = [ 0 0 $&tstop 0 ]
   tran $&tstep $&tstop 0 $&tmax
   wrdata coarse v(osc)
-  set fine_stop = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance 1e6 --stop $&tstop --out marks.raw --through-fall 2`
+  set fine_stop = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance 1e6 --stop $&tstop --out marks.raw --through-rise 2`
   load marks.raw
   alter @vmark[pwl] = marks
   tran $&tstep $fine_stop 0 $&tmax
   wrdata fine v(osc)
-  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --from-fall --level $&half --period $&tper --reference coarse --resistance 1e6` )
+  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance 1e6` )
   let rf[index] = 1e6 / $cycle[2]
   let index = index + 1
 end

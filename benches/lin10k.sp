@@ -13,14 +13,14 @@ let rf = vector(2)
 let first = vector(2)
 let second = vector(2)
 let index = 0
-* the first threshold's period from the first fall to the second, the half period in which gsel
-* rises, then the second threshold's period from the next rise
+* the first threshold's period from the rise after the first fall to the next rise, the half period
+* in which gsel rises, then the second threshold's period from the fall that ends it to the next fall
 foreach r 1e6 1e4
   alterparam rsen = $r
   reset
   let tper = 4 * $r * 8e-12
-  * the third rise comes 5.1 nominal periods in at 10 kOhm and ss, 4.9 at most above
-  let tstop = 5.5 * tper
+  * the fourth fall comes 5.6 nominal periods in at 10 kOhm and ss
+  let tstop = 6.2 * tper
   let tmax = tper / 1000
   let tstep = tmax / 10
   * pass 1 finds the reversals, pass 2 holds the step near each to what the comparator's
@@ -28,16 +28,16 @@ foreach r 1e6 1e4
   alter @vmark[pwl] = [ 0 0 $&tstop 0 ]
   tran $&tstep $&tstop 0 $&tmax
   wrdata coarse v(osc)
-  set fine_stop = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance $r --stop $&tstop --out marks.raw --through-rise 3`
+  set fine_stop = `python3 $ROOT/rdc/period.py marks coarse --level $&half --period $&tper --resistance $r --stop $&tstop --out marks.raw --through-fall 4`
   load marks.raw
   alter @vmark[pwl] = marks
   tran $&tstep $fine_stop 0 $&tmax
   wrdata fine v(osc)
-  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --from-fall --level $&half --period $&tper --reference coarse --resistance $r` )
+  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance $r` )
   let rf[index] = $r / $cycle[2]
   let first[index] = $cycle[2]
   let after = $cycle[1] + $cycle[2] + tper / 20
-  set later = ( `python3 $ROOT/rdc/period.py cycle fine --first-rise --level $&half --period $&tper --reference coarse --resistance $r --after $&after` )
+  set later = ( `python3 $ROOT/rdc/period.py cycle fine --from-fall --level $&half --period $&tper --reference coarse --resistance $r --after $&after` )
   let second[index] = $later[2]
   let index = index + 1
 end

@@ -24,9 +24,9 @@ let rf = vector(8)
 let first = vector(8)
 let second = vector(8)
 let index = 0
-* each resistance its own transient from a threshold: the first threshold's period from the first
-* fall to the second, and with dual_run the half period in which gsel rises, then the second
-* threshold's period from the next rise
+* each resistance its own transient from a threshold: the first threshold's period from the rise
+* that follows the first fall to the next rise, and with dual_run the half period in which gsel
+* rises, then the second threshold's period from the fall that ends it to the next fall
 foreach r 1e6 1e5 1e7 1e8 1e5 1e7 1e5 1e7
   if index < runs
     let shunt = shunts[index]
@@ -34,12 +34,12 @@ foreach r 1e6 1e5 1e7 1e8 1e5 1e7 1e5 1e7
     alterparam sensor_shunt = $&shunt
     reset
     let tper = 4 * $r * 8e-12
-    * the second fall comes 2.0 nominal periods in at most and the third rise 4.9, at ss with 0.5 pF
-    let tstop = 2.5 * tper
-    set through = "--through-fall 2"
+    * the second rise comes 2.6 nominal periods in at most and the fourth fall 5.3, at ss
+    let tstop = 3 * tper
+    set through = "--through-rise 2"
     if dual = 1
-      let tstop = 5.5 * tper
-      set through = "--through-rise 3"
+      let tstop = 6 * tper
+      set through = "--through-fall 4"
     end
     let tmax = tper / 1000
     let tstep = tmax / 10
@@ -53,14 +53,14 @@ foreach r 1e6 1e5 1e7 1e8 1e5 1e7 1e5 1e7
     alter @vmark[pwl] = marks
     tran $&tstep $fine_stop 0 $&tmax
     wrdata fine v(osc)
-    set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --from-fall --level $&half --period $&tper --reference coarse --resistance $r` )
+    set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance $r` )
     let rf[index] = $r / $cycle[2]
     let first[index] = $cycle[2]
     let t1 = $cycle[1]
     let t2 = t1 + $cycle[2]
     if dual = 1
       let after = t2 + tper / 20
-      set later = ( `python3 $ROOT/rdc/period.py cycle fine --first-rise --level $&half --period $&tper --reference coarse --resistance $r --after $&after` )
+      set later = ( `python3 $ROOT/rdc/period.py cycle fine --from-fall --level $&half --period $&tper --reference coarse --resistance $r --after $&after` )
       let second[index] = $later[2]
     end
     if index = 1

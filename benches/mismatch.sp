@@ -13,18 +13,17 @@ let rf = vector(2)
 let first = vector(2)
 let second = vector(2)
 let index = 0
-* 1 MOhm runs on to one period at the second threshold, 100 kOhm ends after its first, each taken
-* from the first fall to the second at the first threshold
+* 1 MOhm runs on to one period at the second threshold, 100 kOhm ends after its first
 foreach r 1e6 1e5
   alterparam rsen = $r
   reset
-  * at tt the third rise of 1 MOhm comes 4.3 nominal periods in and the second fall of 100 kOhm 1.7
+  * at tt the fourth fall of 1 MOhm comes 4.7 nominal periods in and the second rise of 100 kOhm 2.2
   let tper = 4 * $r * 8e-12
-  set through = "--through-rise 3"
-  let tstop = 4.8 * tper
+  set through = "--through-fall 4"
+  let tstop = 5.2 * tper
   if index = 1
-    set through = "--through-fall 2"
-    let tstop = 2.1 * tper
+    set through = "--through-rise 2"
+    let tstop = 2.6 * tper
   end
   let tmax = tper / 1000
   let tstep = tmax / 10
@@ -38,12 +37,12 @@ foreach r 1e6 1e5
   alter @vmark[pwl] = marks
   tran $&tstep $fine_stop 0 $&tmax
   wrdata fine v(osc)
-  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --from-fall --level $&half --period $&tper --reference coarse --resistance $r` )
+  set cycle = ( `python3 $ROOT/rdc/period.py cycle fine --level $&half --period $&tper --reference coarse --resistance $r` )
   let rf[index] = $r / $cycle[2]
   let first[index] = $cycle[2]
   if index = 0
     let after = $cycle[1] + $cycle[2] + tper / 20
-    set later = ( `python3 $ROOT/rdc/period.py cycle fine --first-rise --level $&half --period $&tper --reference coarse --resistance $r --after $&after` )
+    set later = ( `python3 $ROOT/rdc/period.py cycle fine --from-fall --level $&half --period $&tper --reference coarse --resistance $r --after $&after` )
     let second[index] = $later[2]
   end
   let index = index + 1

@@ -506,9 +506,9 @@ def comparator_noise(folder, levels):
     return {"frequency": frequency, "density": [math.sqrt((a * a + b * b) / 2) for a, b in zip(low, high)]}
 
 
-# the transistor run's first pass ends this many model periods after its start: the period taken
-# runs from the first fall, about half a period in, to the next
-CHANNEL_LENGTH = 2.0
+# the transistor run ends this many model periods after its start: the period taken runs from the
+# first rise after the first fall, about one period in, to the next rise
+CHANNEL_LENGTH = 2.3
 
 
 def fixture(folder):
@@ -532,9 +532,9 @@ def channel(folder, resistance, predicted):
     return simulate(deck, ("start", "period"))["period"]
 
 
-# the two-threshold run's first pass ends after this many model periods at G1 and at G2: its third
-# rise, which closes the first period at G2, falls near 2.1 T(G1) + 1.1 T(G2)
-DUAL_LENGTH = (2.3, 1.3)
+# the two-threshold run's first pass ends after this many model periods at G1 and at G2: its fourth
+# fall, which closes the first period at G2, comes near 2.4 T(G1) + 1.25 T(G2)
+DUAL_LENGTH = (2.6, 1.4)
 
 
 def gsel_rise(path, level):
@@ -556,7 +556,7 @@ def check_gsel(first, second, rise):
 
 
 def channel_dual(folder, resistance, predicted_first, predicted_second):
-    """The whole channel on transistors at one resistance with gsel raised after its second falling edge:
+    """The whole channel on transistors at one resistance with gsel raised after its second rising edge:
     the periods at G1 and at G2, as the linearity bench takes them."""
     tag = f"dual_{label(resistance)}"
     stop = DUAL_LENGTH[0] * predicted_first + DUAL_LENGTH[1] * predicted_second

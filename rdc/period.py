@@ -118,11 +118,16 @@ def debounce(found, shortest):
     kept = list(found)
     index = 1
     while index < len(kept):
-        if kept[index][0] - kept[index - 1][0] < shortest and index + 1 < len(kept):
+        if kept[index][0] - kept[index - 1][0] >= shortest:
+            index += 1
+        elif index + 1 < len(kept) and kept[index + 1][0] - kept[index][0] < shortest:
+            # a reversal split in three: keep its first edge
             del kept[index:index + 2]
             index = max(1, index - 1)
         else:
-            index += 1
+            # a lone short level, such as the start's chatter: take out both its edges
+            del kept[index - 1:index + 1]
+            index = max(1, index - 1)
     return kept
 
 
@@ -509,7 +514,9 @@ def main(argv=None):
             if args.reference is not None:
                 if args.resistance is None:
                     raise ValueError("--reference needs --resistance, which sets the windows' reach")
-                reference = reversals(*read_wrdata(args.reference, args.column), args.level)
+                # the windows were placed on the coarse pass's reversals without its short levels
+                reference = debounce(reversals(*read_wrdata(args.reference, args.column), args.level),
+                                     SHORTEST * args.period)
                 refuse_unresolved(found, reference, checked, reach(args.period, args.resistance))
             if args.command == "rises":
                 rises = [time for time, edge in found if edge == "rise" and time > args.after]

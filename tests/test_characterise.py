@@ -525,7 +525,7 @@ def test_dual_deck_drives_gsel_and_takes_both_cycles(tmp_path, monkeypatch):
                                 RSEN="1e6", TAG="dual_1meg", TSTOP="1.7e-4").read_text()
     assert not re.search(r"@[A-Z_]+@", deck)
     assert "benches/gsel_drive.inc" in deck and "gsel_static" not in deck
-    assert "--through-rise 3" in deck and "--from-fall" in deck and "--first-rise" in deck and "--after $&after" in deck
+    assert "--through-fall 4" in deck and "--from-fall" in deck and "--after $&after" in deck
     assert "wrdata fine_dual_1meg v(osc) v(gsel)" in deck
     assert "benches/gsel_static.inc" in (characterise.DECKS / "channel.sp").read_text()
 

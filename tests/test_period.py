@@ -361,9 +361,12 @@ def test_command_line_marks_through_a_rise(tmp_path):
 def test_debounce_takes_out_a_split_reversal_with_both_its_edges():
     found = [(1e-6, "fall"), (2e-6, "rise"), (2.01e-6, "fall"), (2.02e-6, "rise"), (3e-6, "fall"), (4e-6, "rise")]
     assert period.debounce(found, 0.1e-6) == [(1e-6, "fall"), (2e-6, "rise"), (3e-6, "fall"), (4e-6, "rise")]
-    # a runt at the very end has no edge after it to pair with, and stays for refuse_runts to find
+    # chatter at the start, a short level followed by a whole one, goes with both its edges
+    start = [(7e-9, "fall"), (28e-9, "rise"), (2e-6, "fall"), (3.7e-6, "rise")]
+    assert period.debounce(start, 0.1e-6) == [(2e-6, "fall"), (3.7e-6, "rise")]
+    # a short level at the very end goes the same way
     tail = found[:2] + [(2.01e-6, "fall")]
-    assert period.debounce(tail, 0.1e-6) == tail
+    assert period.debounce(tail, 0.1e-6) == found[:1]
     # whole levels are kept as they are
     assert period.debounce(found[:2] + found[4:], 0.1e-6) == found[:2] + found[4:]
 
