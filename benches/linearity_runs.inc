@@ -7,6 +7,8 @@
 .control
 set num_threads=1
 save v(osc) v(sen_sum)
+* the bench's own shunt, before the runs alter it
+let cp_bench = cpar * 1e12
 let shunts = vector(8)
 let shunts[0] = cpar
 let shunts[1] = cpar
@@ -113,7 +115,6 @@ if dual = 1
   let scale = difference[0] / (4 * 1e6)
   let cp_1meg = (2 * scale - first[0] / (4 * 1e6)) * 1e12
   let cp_10meg = (2 * scale - first[2] / (4 * 1e7)) * 1e12
-  let cp_bench = cpar * 1e12
   let cp_err = max(abs(cp_1meg - cp_bench), abs(cp_10meg - cp_bench))
   let scale_pf = scale * 1e12
   echo "scale_pf = $&scale_pf"
