@@ -14,9 +14,10 @@ from pathlib import Path
 CHECKS = {
     "channel": [("code_err_lsb", "max", 1, "convert")],
     "linearity": [("rf_dev_pct", "max", 2, "linearity")],
+    "lin10k": [("dev_10k_pct", "max", 5, "lin10k, stretch")],
     "startup": [("t_first_us", "max", 50, "startup")],
-    "pm_ota": [("pm_deg", "min", 55, "pm_ota")],
-    "pm_buf": [("pm_deg", "min", 55, "pm_buf")],
+    "pm_ota": [("pm_deg", "min", 55, "pm_ota"), ("pm_cp_deg", "min", 55, "pm_ota_cp")],
+    "pm_buf": [("pm_deg", "min", 55, "pm_buf"), ("pm_cp_deg", "min", 55, "pm_buf_cp")],
     "sw_settle": [("tap_settle_mv", "max", 1, "plan")],
     "cmp_delay": [("delay_fall_ns", "max", 9, "plan"), ("delay_rise_ns", "max", 9, "plan"),
                   ("offset_diff_mv", "max", 1, "plan")],
@@ -25,6 +26,7 @@ CHECKS = {
     "ota_drive": [("sum_exc_mv", "max", None, "")],
     "buf_step": [("td_fall_ns", "max", 14, "plan"), ("td_rise_ns", "max", 14, "plan"),
                  ("e_diff_mv", "max", None, "")],
+    "idd": [("idd_ua", "max", None, "")],
 }
 
 

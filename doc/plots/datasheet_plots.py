@@ -41,7 +41,8 @@ DUAL_POINTS = [
     (1e8, "linearity", "dual_dev_100meg_pct"),
 ]
 
-# the rejection bench's runs at each resistance, and its moves with 0.5 pF and 4 pF against 2 pF
+# the linearity bench's rejection runs at each resistance, and their moves with 0.5 pF and 4 pF
+# against 2 pF
 REJECTION_RUNS = [("100k", "100 kOhm"), ("10meg", "10 MOhm")]
 REJECTION_SHUNTS = [("0p5", "0.5 pF"), ("4p", "4 pF")]
 
@@ -134,13 +135,13 @@ def linearity_points(found, path, listed=LINEARITY_POINTS):
 
 
 def rejection_moves(found, path):
-    """{(corner, run label, mode): [|move| in % at each of REJECTION_SHUNTS]} of the rejection bench."""
+    """{(corner, run label, mode): [|move| in % at each of REJECTION_SHUNTS]} of the linearity bench."""
     moves = {}
     for corner in CORNERS:
         for run, label in REJECTION_RUNS:
             for mode in ("default", "dual"):
                 moves[corner, label, mode] = [
-                    abs(figure(found, path, "rejection", f"{corner}_rread_{run}", f"move_{mode}_{shunt}_pct"))
+                    abs(figure(found, path, "linearity", corner, f"move_{mode}_{run}_{shunt}_pct"))
                     for shunt, _ in REJECTION_SHUNTS]
     return moves
 
