@@ -78,11 +78,12 @@ Pins
    * - sen_exc
      - output
      - 0.5 V or 1.3 V
-     - sensor drive
+     - sensor drive, with at most 100 fF to ground beyond the sensor's own shunt
    * - sen_sum
      - input
      - 0.9 V
-     - sensor return, the integrator's summing node
+     - sensor return, the integrator's summing node, with at most 100 fF to ground beyond the
+       sensor's own shunt, the pad and its protection included
    * - osc
      - output
      - CMOS
@@ -277,10 +278,9 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 sf and fs corners, Corner crossings). Each figure names its source: the Python model, the
 transistor-level schematic, or the extracted core (the drawn core's capacitance-only extraction,
 with the buffer and the bias schematic). Minimum and maximum are over the corners, and over the
-crossings where a crossing column is given. The corner figures are from the sign-off run of one
-``.ci/run`` on a clean clone (21 December 2026). The crossing columns come from ``make crossings``
-on the core as drawn before the repairs of DR-18 to DR-20, except the op-amp's phase margin, which
-was run again at every crossing on the redrawn core (Corner crossings).
+crossings where a crossing column is given. The corner figures are from one ``make signoff`` on
+22 December 2026 (doc/results/signoff_figures.csv), and the crossing columns from ``make crossings``
+of the same day (Corner crossings), both on the circuit as it stands.
 
 .. list-table:: Accuracy after trim
    :header-rows: 1
@@ -294,32 +294,32 @@ was run again at every crossing on the redrawn core (Corner crossings).
      - Source
    * - R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm (limit 2 %)
      -
-     - 0.10 %
-     - 0.61 %
-     - 0.75 %
+     - 0.37 %
+     - 0.44 %
+     - 0.56 %, one run refused
      - extracted core, linearity bench; crossings from Corner crossings
-   * - R·f at 10 kOhm against 1 MOhm (stretch, 5 % not met)
+   * - R·f at 10 kOhm against 1 MOhm (stretch, 5 %)
      -
-     - 1.09 %
-     - 8.70 %
-     -
-     - extracted core, lin10k bench
+     - 1.79 %
+     - 4.85 %
+     - 9.25 %
+     - extracted core, lin10k bench; crossings from Corner crossings
    * - R·f from 100 kOhm to 1 GOhm against 1 MOhm
-     - -0.64 %
+     - -0.21 %
      -
-     - 0.23 %
+     - 0.44 %
      -
      - model sweep
    * - R·f at 1 MOhm over 1.62 to 1.98 V and -40 to 85 C (limit 1.5 %)
      -
-     - 0.29 %
-     - 0.41 %
+     - 0.12 %
+     - 0.13 %
      -
      - extracted core, drift bench
    * - R·f at 100 kOhm, 30 mismatch samples, each trimmed (limit 2 %)
      -
      -
-     - 0.42 %
+     - 0.57 %
      -
      - extracted core, mismatch bench
    * - The same, 300 samples
@@ -327,12 +327,12 @@ was run again at every crossing on the redrawn core (Corner crossings).
      -
      - 0.51 %
      -
-     - extracted core as drawn before DR-18 to DR-20, make mismatch300
+     - make mismatch300 on an earlier circuit (Sources)
    * - Code against the period at 100 kOhm, one period (limit 1 LSB)
      -
-     - 0.42 LSB
-     - 0.42 LSB
-     - 0.46 LSB
+     - 0.37 LSB
+     - 0.43 LSB
+     - 0.86 LSB
      - extracted core with the counter, channel bench
    * - Model against transistors, R·f at 1 MOhm (limit 0.5 %)
      - 0.011 %
@@ -342,14 +342,14 @@ was run again at every crossing on the redrawn core (Corner crossings).
      - model bench
    * - Model against transistors after the trim, 100 kOhm to 100 MOhm (goal 0.1 %)
      -
-     - 0.004 %
-     - 0.023 %
+     - 0.002 %
+     - 0.020 %
      -
      - model bench
    * - Model against transistors after the trim, 10 kOhm (goal 1 %)
      -
-     - 0.20 %
-     - 0.56 %
+     - 0.27 %
+     - 0.64 %
      -
      - model bench
 
@@ -363,39 +363,51 @@ was run again at every crossing on the redrawn core (Corner crossings).
      - Max
      - Crossings, min or max
      - Source
-   * - Op-amp phase margin, sensor 10 kOhm to 100 MOhm (limit 55 deg)
-     - 68.5 deg
+   * - Op-amp phase margin, sensor 10 kOhm to 100 MOhm, 100 fF from sen_sum to ground (limit 55 deg)
+     - 68.4 deg
      -
      -
      - 59.5 deg
      - extracted op-amp, pm_ota bench
-   * - Buffer phase margin, both levels, the same sensors (limit 55 deg)
-     - 65.0 deg
+   * - The same with a 0.5 pF and a 4 pF sensor shunt
+     - 57.4 deg
      -
      -
-     - 59.3 deg
+     - 50.6 deg, missed
+     - extracted op-amp, pm_ota bench
+   * - Buffer phase margin, both levels, the same sensors, 100 fF from sen_exc to ground (limit 55 deg)
+     - 69.4 deg
+     -
+     -
+     - 62.4 deg
+     - schematic, pm_buf bench
+   * - The same with a 0.5 pF and a 4 pF sensor shunt
+     - 59.2 deg
+     -
+     -
+     - 53.8 deg, missed
      - schematic, pm_buf bench
    * - First reversal at 100 kOhm after a 10 us supply ramp (limit 50 us)
      -
      -
-     - 11.0 us
-     - 11.3 us
+     - 10.9 us
+     - 11.2 us
      - extracted core, startup bench
    * - Supply current, sensor excluded, 1 MOhm (limit 400 uA at tt)
-     - 174 uA
-     - 306 uA
-     - 489 uA
-     - 412 uA
+     - 202.2 uA
+     - 349.8 uA
+     - 554.4 uA
+     - 469.3 uA
      - extracted core, idd bench (make supply)
    * - Supply current, sensor excluded, 100 kOhm
-     - 174 uA
-     - 306 uA
-     - 488 uA
-     - 411 uA
+     - 202.7 uA
+     - 349.9 uA
+     - 553.4 uA
+     - 468.2 uA
      - extracted core, idd bench (make supply)
    * - Reference current, vhi and vlo together
      -
-     - 7.7 uA
+     - 8.1 uA
      -
      -
      - extracted core, idd bench (iref_ua)
@@ -407,8 +419,15 @@ was run again at every crossing on the redrawn core (Corner crossings).
      - layout, rdc_core.toml
 
 The largest supply current is drawn at ff (1.98 V, 85 C, low resistors), where the constant-gm bias
-raises every branch current. It exceeds the typical figure by 60 %, so the supply must be sized
-for 489 uA.
+raises every branch current. It exceeds the typical figure by 58 %, and the supply must be sized for
+554 uA.
+
+The phase margins are taken with 100 fF from the summing node and from the buffer's output to ground
+beside the sensor and its shunt (pm_ota, pm_buf). With the specification's 2 pF shunt they hold with
+at most 100 fF from each sensor pin to ground beyond the sensor's own shunt. A pad and its
+protection on sen_sum lower the op-amp's margin and must stay within that. With a 4 pF shunt the
+margins hold at tt, ss and ff but fall to 50.6 degrees (op-amp) and 53.8 degrees (buffer) at the
+crossings with slow NMOS at -40 C and 1.62 V (Corner crossings).
 
 Noise
 ~~~~~
@@ -552,13 +571,13 @@ Counter
      - 4.39 ns
      - counter_flow bench
    * - Worst hold slack, the same
-     - 0.090 ns
+     - 0.116 ns
      - counter_flow bench
    * - Violations after detailed routing
      - 0
      - counter_flow bench
    * - Instances, core area
-     - 369 (fillers not counted), 6944 um²
+     - 415 (fillers not counted), 8217 um²
      - counter_flow bench
 
 Curves
@@ -566,8 +585,10 @@ Curves
 
 .. figure:: plots/rf_error.png
 
-   R·f against its 1 MOhm value from 10 kOhm to 1 GOhm at each corner: the model, and the extracted
-   core's points from the linearity and lin10k benches.
+   Left, R·f against its 1 MOhm value from 10 kOhm to 1 GOhm at each corner, at G1 alone and as
+   T(G2) - T(G1): the model, and the extracted core's points from the linearity and lin10k benches.
+   Right, the move of the reading with a 0.5 pF and a 4 pF sensor shunt after a trim with 2 pF, in
+   both modes (linearity bench).
 
 .. figure:: plots/drift.png
 
@@ -581,10 +602,14 @@ Curves
 Sources
 -------
 
-Every figure comes from one of these runs, all on 21 December 2026 in the work tree, with the
-netlists named in each table: ``signoff run signoff/rdc.toml`` and ``signoff run
-signoff/rdc_core.toml`` (recorded in doc/results/signoff_figures.csv), ``make model-sweep``
+Every figure comes from one of these runs in the work tree, with the netlists named in each table.
+On the circuit as it stands: ``make signoff`` (``signoff run`` on signoff/rdc.toml and
+signoff/rdc_core.toml, recorded in doc/results/signoff_figures.csv) and ``make crossings`` with the
+lin10k runs at the crossings (Corner crossings) on 22 December 2026, and ``make model-sweep``
 (doc/results/model_sweep.csv, model_figures.csv and model_runs.txt), ``make supply``
 (doc/results/supply_100k.csv, supply_1meg.csv and supply_runs.txt), ``make sensor-faults``
-(doc/results/sensor_faults.csv), ``make crossings`` (Corner crossings) and ``make mismatch300``.
-The plots are drawn by doc/plots/datasheet_plots.py and doc/plots/layout_png.py.
+(doc/results/sensor_faults.csv) and ``make va-sweep`` (doc/results/va_sweep.csv) on 21 December
+2026. ``make mismatch300`` ran on 21 December 2026 on an earlier circuit, with the core as drawn
+before the repairs of DR-18 to DR-20, before the buffer and the comparator were sped up at ss and
+before the second threshold was added, and has not been run again since. The plots are drawn by
+doc/plots/datasheet_plots.py and doc/plots/layout_png.py.

@@ -53,8 +53,8 @@ that of the schematic as it stands, from the runs named in the README.
      - Class-AB second stage in rdc_ota that sinks and sources 150 uA; the summing-node excursion is
        part of the loop delay that Rz cancels.
      - linearity (prints sum_exc_mv at 100 kOhm); lin10k
-     - Built. Linearity is met at every corner, but the summing node still moves 0.2 to 0.4 V, most of
-       it the Cp current through Rz, against the plan's 0.1 V.
+     - Built. Linearity is met at every corner, but the summing node still moves 0.33 to 0.61 V, most
+       of it the Cp current through Rz, against the plan's 0.1 V.
    * - DR-4
      - serious
      - Model at 1 MOhm, ss: the two drive amplitudes differ by e and the comparator offsets at 0.7 V
@@ -65,7 +65,7 @@ that of the schematic as it stands, from the runs named in the README.
      - Built. The model takes each drive amplitude from the buffer with the sensor load, each
        half's summing-node level from the loop-opened integrator, and both trip points from the
        extracted core's comparator on its own ramp. It agrees with the extracted channel within
-       0.05 % (ss), 0.09 % (tt) and 0.15 % (ff) at 1 MOhm.
+       0.011 % (tt), 0.012 % (ss) and 0.014 % (ff) at 1 MOhm.
    * - DR-5
      - serious
      - All four resistances in one transient: 100 MOhm needs 10 ms while the 100 kOhm copy reverses
@@ -125,8 +125,8 @@ that of the schematic as it stands, from the runs named in the README.
      - 10 kOhm stretch: a 6 ns residual is 7.5 %, above 5 %.
      - Residual budget 3 ns; if 5 % is still missed the row is printed unmet with its best figure.
      - lin10k (stretch)
-     - Unmet at ss (8.5 %), met at tt and ff; printed and listed. The model follows it (9.7 % at
-       ss).
+     - Met at tt, ss and ff (1.79, 4.85 and 4.49 %), missed at four crossings (Corner crossings);
+       printed, and the crossings listed. The model follows it (-5.46 % at ss).
    * - R2-1
      - serious
      - The core is drawn with a metal spacing error, or with an LVS mismatch that hardly changes its
@@ -166,8 +166,8 @@ that of the schematic as it stands, from the runs named in the README.
      - The datasheet gives the typical and the largest supply current over the corners and the
        crossings.
      - idd bench at every corner and crossing, at 100 kOhm and 1 MOhm (``make supply``)
-     - Built. 306 uA typical, 489 uA at ff (1.98 V, 85 C), 174 uA at ss; 412 uA at most at the
-       crossings. The datasheet states them.
+     - Built. 349.8 uA typical, 554.4 uA at ff (1.98 V, 85 C), 202.2 uA at ss; 469.3 uA at most at
+       the crossings (1 MOhm sensor). The datasheet states them.
    * - DR-16
      - serious
      - In 2 of 300 fixed-seed mismatch samples a reversal split into a runt, and the mismatch bench
@@ -197,9 +197,9 @@ that of the schematic as it stands, from the runs named in the README.
        linearity, lin10k and pm_ota on those netlists at tt, ss and ff.
      - tests/test_mim_plates.py (one unit drawn and extracted alone); ``make mim-plates``
        (doc/results/mim_plates.csv)
-     - Open as a 'tool:' row. On the stand-in netlists (``make mim-plates``) linearity is 0.068,
-       0.69 and 0.18 % at tt, ss and ff, pm_ota at least 67.4 degrees (ss), and lin10k 1.77, 9.45
-       and 1.54 %. Every specification row holds on them.
+     - Open as a 'tool:' row. On the stand-in netlists (``make mim-plates``) linearity is 0.33,
+       0.25 and 0.40 % at tt, ss and ff, pm_ota at least 67.3 degrees (ss), and lin10k 1.20, 5.50
+       and 3.96 %. Every specification row holds on them.
    * - DR-18
      - moderate
      - vth ran 32 um along the vdda rail on metal2 in the comparator (5.05 fF of its 13 fF of
@@ -208,7 +208,7 @@ that of the schematic as it stands, from the runs named in the README.
      - vth leaves the comparator through its bottom edge and runs on metal3 under the comparator
        between vcm's line and a vssa line tied to the comparator's rail.
      - couplings bench on the extracted core, row vth_vdda (at most 0.5 fF), signoff/rdc_core.toml
-     - Built. 0.37 fF to vdda; 6.3 fF of vth's 14.2 fF is now to vssa and 3.1 fF to vcm.
+     - Built. 0.34 fF to vdda (couplings bench).
    * - DR-19
      - minor
      - The op-amp's input pair and load were drawn ABBA in one diffusion with their dummies on
@@ -238,8 +238,8 @@ that of the schematic as it stands, from the runs named in the README.
      - couplings bench, row sen_sum_wiring (at most 100 fF); pm_ota at tt, ss and ff and at the
        crossings
      - Built. sen_sum couples 14.3 fF to vssa and 16.9 fF to every net but its devices' plates;
-       pm_ota 68.5 degrees at ss (sign-off run of ``.ci/run``) and 59.5 degrees at the worst
-       crossing, with the summing node held at the 100 fF budget.
+       pm_ota 68.4 degrees at ss and 59.5 degrees at the worst crossing (``make signoff`` and
+       ``make crossings``), with the summing node held at the 100 fF budget.
    * - DR-21
      - serious
      - The model was compared at 1 MOhm only and held its loop tables at their 1 MOhm values above
@@ -252,9 +252,9 @@ that of the schematic as it stands, from the runs named in the README.
        the 1 MOhm trim.
      - model bench, rows model_range (at most 0.1 % from 100 kOhm to 100 MOhm) and model_10k (at
        most 1 % at 10 kOhm)
-     - Built. Worst 0.0037, 0.023 and 0.0038 % from 100 kOhm to 100 MOhm at tt, ss and ff, and
-       0.20, 0.56 and 0.061 % at 10 kOhm; the locked row at 1 MOhm reads 0.011, 0.012 and 0.014 %
-       (sign-off run of ``.ci/run``).
+     - Built. Worst 0.0016, 0.015 and 0.020 % from 100 kOhm to 100 MOhm at tt, ss and ff, and
+       0.27, 0.64 and 0.071 % at 10 kOhm; the locked row at 1 MOhm reads 0.011, 0.012 and 0.014 %
+       (``make signoff``).
    * - DR-22
      - moderate
      - Ceff was solved so that the model reproduced the loop-opened jump, so an error in any named
@@ -267,8 +267,8 @@ that of the schematic as it stands, from the runs named in the README.
        protection belong to the chip). The divider's ratio spread comes from a fixed-seed mismatch
        run of 100 copies of rdc_sw. Cp comes from one file, benches/sensor_shunt.inc.
      - tests/test_characterise.py, tests/test_model.py; model bench, row model_ceff
-     - Built. Ceff/C 0.995, 0.996 and 0.992; divider ratio 0.26 % (1 sigma), 0.32 % of R·f before
-       the trim. Ceff/C sits 0.5 to 0.8 % inside its upper bound.
+     - Built. Ceff/C 0.995, 0.996 and 0.992; divider ratio 0.12 % (1 sigma), 0.15 % of R·f before
+       the trim. Ceff/C sits 0.4 to 0.8 % inside its upper bound.
    * - DR-23
      - minor
      - .noise was taken at vout alone, leaving out the divider tap's and the comparator's noise, and
@@ -278,7 +278,7 @@ that of the schematic as it stands, from the runs named in the README.
        (8N - 2) times one crossing's variance, not twice it, since each crossing inside the gate
        starts a half period.
      - model bench; tests/test_model.py (a discrete simulation of the crossings)
-     - Built. Estimates at 1 MOhm and tt: 17.6 ns rms a period, band 4.9 MHz.
+     - Built. Estimates at 1 MOhm and tt: 18.9 ns rms a period, band 5.9 MHz.
    * - DR-24
      - moderate
      - Datasheet claims without runs: the open sensor (198 us at 1 TOhm against a half period of
@@ -290,7 +290,7 @@ that of the schematic as it stands, from the runs named in the README.
      - ``make sensor-faults``, ``make fault-model``, ``make va-sweep`` (doc/results/)
      - Built. At 100 Ohm the counter loaded 128 codes of 4 or 5 counts. On the fault the model
        bench read Rz as 3.62 kOhm and stopped, the channel at 10 kOhm giving a single rising edge. R·f at 1 MOhm
-       moved -0.031 % at va = 0.3 V and +0.005 % at 0.5 V against 0.4 V.
+       moved +0.17 % at va = 0.3 V and -0.11 % at 0.5 V against 0.4 V.
    * - DR-25
      - serious
      - Cp read-out on a real die: the trim gives C·(G2 - G1) only, so G1·C rests on the drawn ratio
@@ -324,8 +324,9 @@ that of the schematic as it stands, from the runs named in the README.
        nulling resistors went from 2.9 to 4.6 kOhm, which moves its Miller zero down far enough to
        hold the margin with 4 pF and the faster tail.
      - rows pm_ota_cp and pm_buf_cp, tt, ss and ff
-     - Built. Worst with 4 pF, at ss: 57.3 degrees for the op-amp and 59.2 for the buffer (figures
-       in the README). Not run at the crossings.
+     - Built. Worst with 4 pF, at ss: 57.4 degrees for the op-amp and 59.2 for the buffer (figures
+       in the README). At the crossings with slow NMOS at -40 C and 1.62 V, 4 pF leaves the op-amp
+       50.6 degrees and the buffer 53.8 (Corner crossings), listed in signoff/pending.
    * - DR-28
      - moderate
      - Power-down: the dividers draw 7.7 uA from vhi and vlo, and the start-up pull-up conducts while

@@ -14,6 +14,11 @@ loop delay and the delay cancels to first order. Op-amp offset and leakage into 
 change one half period up and the other down and cancel over a period. The per-die trim at 1 MOhm,
 27 C and 1.8 V absorbs the sensor's shunt capacitance Cp and the scale.
 
+A second threshold pair, vcm -+ 3·va/4 (G2 = 0.75), is selected by the input gsel. In the
+two-threshold mode the counter drives gsel and runs its gates in groups at G1, G2, G2 and G1, so
+that T(G2) - T(G1) = 4·R·C·(G2 - G1) reads R free of Cp and of the loop delay, with one group
+cancelling a sensor that drifts linearly, and the first gate reads Cp = 2·C·(G2 - G1) - T(G1)/(4·R).
+
 ```
         vhi vlo vcm
          |   |   |
@@ -25,9 +30,10 @@ change one half period up and the other down and cancel over a period. The per-d
          |       | vth                                                            |
        q, qb     |     +---------+                                                |
          |       +---->| rdc_cmp |<-----------------------------------------------+
-         +-------------|         |--> osc --> rdc_counter --> code, valid, ovf
-                       +---------+
-      rdc_bias: beta multiplier with start-up, 5 uA each to rdc_ota, rdc_buf and rdc_cmp
+         +-------------|         |--> osc --> rdc_counter --> code, valid, ovf, tag_g2, tag_pos
+                       +---------+                    |
+         gsel <-------------------------------------------+ (two-threshold mode)
+      rdc_bias: beta multiplier with start-up, 5 uA each to rdc_ota and rdc_buf, 7.5 uA to rdc_cmp
 ```
 
 ## Results
@@ -40,53 +46,66 @@ extraction serves the op-amp's loop-gain bench. The buffer and the bias stay sch
 areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its table; the
 column below says which part is extracted.
 
-Every figure in the first table comes from the `signoff run signoff/rdc.toml` of one `.ci/run` on a
-clean clone on 21 December 2026 (spec rows 19 of 19 passed), at the corners tt (1.8 V, 27 C), ss
-(1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). `make records` writes the
-printed figures of the last `make signoff` to doc/results/signoff_figures.csv. The datasheet,
-doc/datasheet.rst, gives the channel's characteristics over the corners and the crossings.
+Every figure in the first table comes from one `make signoff` in the work tree on 22 December 2026
+(`signoff run` on both configurations), at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C,
+resistors and capacitors high) and ff (1.98 V, 85 C, low). `make records` wrote its printed figures
+to doc/results/signoff_figures.csv. The datasheet, doc/datasheet.rst, gives the channel's
+characteristics over the corners and the crossings.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| convert_tt: code error of the whole channel at 100 kOhm, one period | at most 1 LSB | 0.42 LSB | tt | extracted core |
-| convert: the same at every corner | at most 1 LSB | 0.42 LSB | tt | extracted core |
-| linearity: R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm | at most 2 % | 0.61 % | ss | extracted core |
-| drift: R·f at 1 MOhm over supply and temperature | at most 1.5 % | 0.41 % | ff | extracted core |
-| mismatch: 30 samples at tt, each trimmed at its own 1 MOhm | at most 2 % | 0.42 % | tt | extracted core, schematic buffer and bias |
-| pm_ota: op-amp phase margin, sensor at 10 kOhm, 100 kOhm, 100 MOhm | at least 55 deg | 68.5 deg | ss | extracted op-amp, summing node's wiring budget |
-| pm_buf: buffer phase margin, both levels, the same sensors | at least 55 deg | 65.0 deg | ss | schematic |
-| startup: first reversal at 100 kOhm after a 10 us supply ramp | at most 50 us | 11.0 us | ff | extracted core |
-| idd: supply current, sensor excluded | at most 400 uA | 306 uA | tt | extracted core |
-| lin10k (stretch): R·f at 10 kOhm against 1 MOhm | at most 5 % | 8.7 % (missed) | ss | extracted core |
+| convert_tt: code error of the whole channel at 100 kOhm, one period | at most 1 LSB | 0.37 LSB | tt | extracted core |
+| convert: the same at every corner | at most 1 LSB | 0.43 LSB | ff | extracted core |
+| linearity: R·f at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm | at most 2 % | 0.44 % | ff | extracted core |
+| drift: R·f at 1 MOhm over supply and temperature | at most 1.5 % | 0.13 % | ff | extracted core |
+| mismatch: 30 samples at tt, each trimmed at its own 1 MOhm | at most 2 % | 0.57 % | tt | extracted core, schematic buffer and bias |
+| pm_ota: op-amp phase margin, sensor at 10 kOhm, 100 kOhm, 100 MOhm | at least 55 deg | 68.4 deg | ss | extracted op-amp, summing node's wiring budget |
+| pm_buf: buffer phase margin, both levels, the same sensors | at least 55 deg | 69.4 deg | ss | schematic |
+| startup: first reversal at 100 kOhm after a 10 us supply ramp | at most 50 us | 10.9 us | ff | extracted core |
+| idd: supply current, sensor excluded | at most 400 uA | 349.8 uA | tt | extracted core |
+| lin10k (stretch): R·f at 10 kOhm against 1 MOhm | at most 5 % | 4.85 % | ss | extracted core |
 | model: Python model against extracted transistors, R·f at 1 MOhm | at most 0.5 % | 0.014 % | ff | model; extracted core |
-| counter_bench: failures of the counter's self-checking bench | 0 | 0 (4414 checks) | | RTL, Icarus |
+| counter_bench: failures of the counter's self-checking bench | 0 | 0 (17144 checks) | | RTL, Icarus |
 | counter_reset: outputs with an unknown bit after reset | 0 | 0 | | RTL, Icarus |
 | counter_route: violations after detailed routing | 0 | 0 | | sky130hd, stock flow |
 | counter_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 4.39 ns | slow | sky130hd, stock flow |
-| counter_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.090 ns | fast | sky130hd, stock flow |
+| counter_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.116 ns | fast | sky130hd, stock flow |
 
 Rows of the project's own stand in signoff/rdc.own.limits.toml and signoff/rdc_core.own.limits.toml,
 beside the locked ones. Their limits were set from analysis before the runs, and they are judged like
 the specification's rows. The figures come from the same run, the two couplings rows from its
-`signoff run signoff/rdc_core.toml`.
+`signoff run signoff/rdc_core.toml`. The rows from pm_ota_cp on judge the two-threshold mode and the
+wider shunt that it invites. The two that are missed are listed in signoff/pending, so
+`signoff run signoff/rdc.toml` ends SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| model_range: model against transistors after the trim, 100 kOhm to 100 MOhm | at most 0.1 % | 0.023 % | ss | model; extracted core |
-| model_10k: the same at 10 kOhm | at most 1 % | 0.56 % | ss | model; extracted core |
+| model_range: model against transistors after the trim, 100 kOhm to 100 MOhm | at most 0.1 % | 0.020 % | ff | model; extracted core |
+| model_10k: the same at 10 kOhm | at most 1 % | 0.64 % | ss | model; extracted core |
 | model_ceff: Ceff/C of the loop-opened run at 1 MOhm | 0.9 to 1.0 | 0.992 to 0.996 | ff, ss | extracted core |
-| lead_rz: Rz and the op-amp's output device, from the summing node's step | 1100 to 1700 ohm | 1254 to 1509 ohm | ff, ss | extracted core |
-| vth_vdda: the threshold's coupling to vdda | at most 0.5 fF | 0.37 fF | | extracted core |
+| lead_rz: Rz and the op-amp's output device, from the summing node's step | 1100 to 1700 ohm | 1268 to 1527 ohm | ff, ss | extracted core |
+| vth_vdda: the threshold's coupling to vdda | at most 0.5 fF | 0.34 fF | | extracted core |
 | sen_sum_wiring: the summing node's wiring but its own devices' plates | at most 100 fF | 17 fF | | extracted core |
+| counter_sweep: failures of the counter over the model sweep in both modes | 0 | 0 | | RTL, Icarus |
+| pm_ota_cp: op-amp phase margin with a 0.5 pF and a 4 pF sensor shunt | at least 55 deg | 57.4 deg | ss | extracted op-amp, summing node's wiring budget |
+| pm_buf_cp: buffer phase margin with the same shunts | at least 55 deg | 59.2 deg | ss | schematic |
+| threshold_g2: the threshold span with gsel high against the excitation's | 0.7475 to 0.7525 | 0.75 | | schematic switch block |
+| dual_linearity: R/(T(G2) - T(G1)) at 100 kOhm, 10 MOhm, 100 MOhm against 1 MOhm | at most 0.5 % | 0.509 % (missed) | ss | extracted core |
+| dual_lin10k: the same at 10 kOhm | at most 2 % | 5.08 % (missed) | ss | extracted core |
+| cp_rejection: the reading's move with a 0.5 pF and a 4 pF shunt after a 2 pF trim | at most 0.2 % | 0.019 % | ff | extracted core |
+| cp_readout: Cp read at 1 MOhm and 10 MOhm against the bench's shunt | at most 0.1 pF | 0.005 pF | ss | extracted core |
+| cp_readout_mismatch: the same at 1 MOhm, 30 samples at tt | at most 0.3 pF | 0.100 pF | tt | extracted core, schematic buffer and bias |
+| convert_dual: each code of one group with the counter driving gsel, 100 kOhm | at most 1 LSB | 0.67 LSB | tt | extracted core |
+| model_dual: model against transistors in the two-threshold mode at 1 MOhm | at most 0.5 % | 0.015 % | ff | model; extracted core |
 
 The drawn core's own configuration holds the linearity row on the extracted core alone and the two
-couplings rows (`signoff run signoff/rdc_core.toml` in the same `.ci/run`, SIGNOFF PASS): linearity
-0.10 % at tt, 0.61 % at ss and 0.23 % at ff. That run gives the core's area and wiring capacitance:
+couplings rows (`signoff run signoff/rdc_core.toml` in the same run, SIGNOFF PASS): linearity
+0.37 % at tt, 0.19 % at ss and 0.44 % at ff. That run gives the core's area and wiring capacitance:
 
 | Figure | Value |
 |---|---|
 | rdc_core.area_um2 | 23510 um² (213.1 x 110.3 um) |
-| rdc_core.wiring_fF | 1603 fF |
+| rdc_core.wiring_fF | 1669 fF |
 
 Of the wiring capacitance, 954 fF lies between the plates of the capacitor array and 49 fF across
 the op-amp's Miller capacitor. It is not wiring. Magic's extraction with the kit's tech file couples
@@ -108,13 +127,13 @@ at the left, away from them. A ring of substrate taps surrounds the array. Metal
 integrator (the capacitor array, Rz and the op-amp's right edge): a chip that places the core must
 route no metal5 over it. A grounded metal5 sheet there put 0.74 pF on sen_sum and cost the op-amp
 its margin (Design failures, under doc/). vth runs on metal3 under the comparator between the vcm line and a vssa
-line, 0.37 fF from vdda (couplings bench). The op-amp's input pair, load and PMOS current sources
+line, 0.34 fF from vdda (couplings bench). The op-amp's input pair, load and PMOS current sources
 each end in a dummy finger in their own diffusion, so every finger sees nearly the same stress.
 
-At 100 kOhm and tt the channel oscillates with a period of 3.45 us and the counter reads 110 counts
-against 110.4 expected (channel bench, same run). The summing node moves 0.34 V at tt and 0.40 V at ff
-after each reversal at 100 kOhm (sum_exc_mv of the linearity bench), most of it the Cp charge through
-Rz.
+At 100 kOhm and tt the channel oscillates with a period of 3.42 us and the counter reads 109 counts
+against 109.37 expected (channel bench, same run). The summing node moves 0.42 V at tt, 0.33 V at ss
+and 0.61 V at ff after each reversal at 100 kOhm (sum_exc_mv of the linearity bench), most of it the
+Cp charge through Rz.
 
 The Python model (rdc/model.py) is the period equation with each extra term taken from block runs at
 the same corner: the capacitor, the op-amp's summing-node level in each half and its gain, the Rz
@@ -127,8 +146,8 @@ interpolated in 1/R. The model bench (rdc/characterise.py, the decks in benches/
 then the channel on the extracted core at the same five resistances, and prints the model's R·f
 error at 1 MOhm, its deviation from the transistors at each resistance after the 1 MOhm trim, and
 each term's share. In the signoff run above the model agrees within 0.011, 0.012 and 0.014 % at
-1 MOhm (tt, ss, ff), within 0.023 % from 100 kOhm to 100 MOhm and within 0.56 % at 10 kOhm. The
-bench takes about 8.5 minutes a corner. Nothing at the summing node leaks in the kit's models, so the
+1 MOhm (tt, ss, ff), within 0.020 % from 100 kOhm to 100 MOhm and within 0.64 % at 10 kOhm. The
+bench takes about 4 minutes a corner. Nothing at the summing node leaks in the kit's models, so the
 leakage figure is printed as the simulator's floor (leakage_simulator_floor_pa); the pad and its
 protection belong to the chip that integrates the channel. `make model-sweep` runs the model bench
 at each corner and the model from 10 kOhm to 1 GOhm (doc/results/model_sweep.csv). The noise terms
@@ -143,87 +162,84 @@ OpenROAD flow at sky130hd with both library corners and times the result at each
 
 Every bench that takes a period finds the reversals in a first transient and resolves the
 comparator's decision in a second one, and refuses a split reversal instead of measuring across it
-(rdc/period.py). `make mismatch300`, the mismatch bench at 300 fixed-seed samples on the extracted core
-(21 December 2026), had no run fail and no split reversal, and every sample held within 0.51 % at
-100 kOhm (sample 109), against the limit of 2 %. With the same circuits, every bench was also run once at the eight
-crossings of the ranges that the corners leave out (`make crossings`): every bounded figure is met,
-with the lowest phase margins 62.0 degrees (op-amp) and 59.3 degrees (buffer) at slow transistors,
-low passives, -40 C and 1.62 V. The table is in Corner crossings, under doc/.
+(rdc/period.py). `make mismatch300`, the mismatch bench at 300 fixed-seed samples on the extracted
+core, had no run fail and no split reversal, and every sample held within 0.51 % at 100 kOhm (sample
+109), against the limit of 2 %. It ran on 21 December 2026 on an earlier circuit (the core before the
+repairs of DR-18 to DR-20, the buffer and the comparator before their speed-up at ss, one threshold)
+and has not been run again since.
 
-`.ci/run` on a clean clone, alone on the 8-core machine, took 38 minutes (21 December 2026), against
-an aim of 20. The set-up and the conversion at 1 MOhm took 5 minutes, the spec rows of
-signoff/rdc.toml 23.7 minutes and its fault checks 4.0, and signoff/rdc_core.toml 6.1. The spec rows
-use about 160 CPU minutes: the 30 mismatch samples 69 (137 s a sample), drift 23, the model bench 27,
-linearity 16. signoff starts the benches in the order of the rows, so the model bench, whose row
-follows idd, starts after 14 minutes and ends the spec part. Four faults are planted, each a patch
-that signoff applies to a copy:
+Every bench was also run once at the eight crossings of the ranges that the corners leave out (`make
+crossings`, 22 December 2026, on the circuit as it stands). Every row of the specification but the
+stretch row lin10k is met where it was measured, with the lowest phase margins 59.5 degrees (op-amp)
+and 62.4 degrees (buffer) at slow transistors, low passives, -40 C and 1.62 V. Three items there are
+open and listed in `signoff/pending`. The linearity bench refused its 100 MOhm run at fast
+transistors, low passives, 85 C and 1.62 V. With a 4 pF sensor shunt the op-amp's margin falls to
+50.6 degrees and the buffer's to 53.8 degrees at -40 C and 1.62 V with slow NMOS (ss with low
+passives, and sf), against the 55 of the project's rows pm_ota_cp and pm_buf_cp. The stretch row
+lin10k is missed as described below. The table is in Corner crossings, under doc/.
+
+`.ci/run` on a clean clone took 38 minutes on 21 December 2026, before the two-threshold mode, against
+an aim of 20. The `make signoff` above, the larger part of it, took 10.3 minutes and 68 CPU minutes
+alone on the 8-core machine (Benches and their CPU time). signoff starts the benches in the order of
+the rows, so the longest rows come first. Six faults are planted, each a patch that signoff applies
+to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | core_missing_vout_via | a via left out between the comparator input and the op-amp output | LVS, signoff/rdc_core.toml |
-| ota_miller_width | the Miller capacitor a tenth of its width, in the schematic and the layout script | pm_ota (5.4 to 14.2 degrees) |
-| rz_length | Rz drawn 14.4 um long for 4.44 um, in the schematic and the layout script | lead_rz; `make fault-model` runs the model bench at tt on the patched copy: it reads Rz as 3.62 kOhm in every loop run, and then stops because the channel on transistors at 10 kOhm gives a single rising edge (doc/results/rz_length_model_runs.txt) |
+| ota_miller_width | the Miller capacitor a tenth of its width, in the schematic and the layout script | pm_ota (3.9 to 10.7 degrees) |
+| rz_length | Rz drawn 14.4 um long for 4.51 um, in the schematic and the layout script | lead_rz (3291 to 4028 ohm); `make fault-model` runs the model bench at tt on the patched copy: it reads Rz as 3.62 kOhm in every loop run, and then stops because the channel on transistors at 10 kOhm gives a single rising edge (doc/results/rz_length_model_runs.txt) |
 | counter_sync_reset_low | the osc synchroniser resets to 0, so osc high at release makes a false edge | counter_bench (2 failures) |
+| counter_keeps_mixed_period | in the two-threshold mode the gate after a change of gsel counts the period in which gsel changes | counter_bench (380 failures) |
+| sw_g2_quarter_tap | the low side's second-threshold select wired to the divider's quarter node | threshold_g2 (0.5 for 0.75) |
 
-Every row of the specification is built, and both configurations end SIGNOFF PASS. The stretch row
-lin10k (8.7 % at ss against 5 %) gates nothing and is printed unmet. It and the open findings of the
-design are listed in `signoff/pending`, which CI prints.
+Every row of the specification is built and met. signoff/rdc_core.toml ends SIGNOFF PASS, and
+signoff/rdc.toml ends SIGNOFF OPEN because two rows of the project's own for the two-threshold mode
+are missed and listed in signoff/pending. The stretch row lin10k gates nothing. It is met at tt, ss
+and ff and missed at the crossings of passives against transistors (slow transistors with low
+resistors and capacitors, fast ones with high) and at sf, 1.62 V, -40 C and fs, 1.98 V, 85 C, by up
+to 9.25 % (Corner crossings, under doc/). Those misses, the rows not yet met and the open findings
+of the design are listed in `signoff/pending`, which CI prints.
 
 ## Benches and their CPU time
 
 Each bench of signoff/rdc.toml and signoff/rdc_core.toml, with the runs it makes and its CPU time on
 the 8-core machine, summed over its corners and samples. The estimates were set before the sign-off
 runs of the two-threshold mode, from single runs of each bench at one corner on a machine shared
-with other simulations (so they run high). The measured column is filled from the clean-clone run
-below.
+with other simulations (so they run high). The measured column is the sum of each run's wall time in
+the folders of the `make signoff` of 22 December 2026, alone on the machine (`python3 -m
+rdc.bench_times build/signoff/rdc`). Each ngspice run is single-threaded, so its wall time is its CPU
+time. That `make signoff` took 10.3 minutes and 68 CPU minutes (`/usr/bin/time -v`).
 
 | Bench | Rows | Runs | CPU min, estimated | CPU min, measured |
 |---|---|---|---|---|
-| model | model, model_range, model_10k, model_dual, model_ceff | block runs at both thresholds, the channel at 10 kOhm to 100 MOhm and at 1 MOhm in both modes; 3 corners | 30 | |
-| mismatch | mismatch, cp_readout_mismatch | 1 MOhm at both thresholds, 100 kOhm at the first; 30 samples | 39 | |
-| rejection | cp_rejection | 100 kOhm and 10 MOhm each with 2, 0.5 and 4 pF, both thresholds; 3 corners | 17 | |
-| linearity | linearity, dual_linearity, cp_readout | 1 MOhm, 100 kOhm, 10 MOhm, 100 MOhm, both thresholds; 3 corners | 15 | |
-| linearity (rdc_core.toml) | core_linearity | the same at the first threshold | 6 | |
-| drift | drift | 1 MOhm at five supply and temperature points; 3 corners | 6 | |
-| lin10k | lin10k, dual_lin10k | 1 MOhm and 10 kOhm, both thresholds; 3 corners | 5 | |
-| channel | convert_tt, convert | 100 kOhm with the counter; 3 corners | 3 | |
-| channel_dual | convert_dual | 100 kOhm, one group with the counter driving gsel; tt | 3.3 | |
-| counter_sweep | counter_sweep | Icarus, every row of the model sweep in both modes, two overflows | 10 | |
-| counter_flow | counter_route, counter_setup, counter_hold | OpenROAD, slow and fast libraries | 4 | |
-| counter_tb, counter_reset | counter_bench, counter_reset | Icarus | 1.2 | |
-| startup, idd, pm_ota, pm_buf, lead, sw_settle, cmp_delay, bias_ref, ota_drive, buf_step | startup, idd, pm_ota, pm_ota_cp, pm_buf, pm_buf_cp, lead_rz and block figures | 3 corners each, idd at tt | 5 | |
-| faults | five planted faults | pm_ota, lead, counter_tb twice, LVS; each with its own build | 6 | |
-| drc, lvs, pex | the drawn core and op-amp | KLayout and Magic DRC, LVS, extraction | 6 | |
-| set-up, conversion, unit tests | | packages, tables, layout, counter build; make convert at 1 MOhm; pytest | 7 | |
+| model | model, model_range, model_10k, model_dual, model_ceff | block runs at both thresholds, the channel at 10 kOhm to 100 MOhm and at 1 MOhm in both modes; 3 corners | 30 | 12.3 |
+| mismatch | mismatch, cp_readout_mismatch | 1 MOhm at both thresholds, 100 kOhm at the first; 30 samples | 39 | 21.4 |
+| rejection | cp_rejection | 100 kOhm and 10 MOhm each with 2, 0.5 and 4 pF, both thresholds; 3 corners | 17 | in linearity |
+| linearity | linearity, dual_linearity, cp_readout, cp_rejection | 1 MOhm, 100 kOhm, 10 MOhm, 100 MOhm, both thresholds, then 100 kOhm and 10 MOhm with 0.5 and 4 pF; 3 corners | 15 | 12.9 |
+| linearity (rdc_core.toml) | core_linearity | the same at the first threshold | 6 | 3.7 |
+| drift | drift | 1 MOhm at five supply and temperature points; 3 corners | 6 | 4.5 |
+| lin10k | lin10k, dual_lin10k | 1 MOhm and 10 kOhm, both thresholds; 3 corners | 5 | 2.7 |
+| channel | convert_tt, convert | 100 kOhm with the counter; 3 corners | 3 | 1.0 |
+| channel_dual | convert_dual | 100 kOhm, one group with the counter driving gsel; tt | 3.3 | 1.4 |
+| counter_sweep | counter_sweep | Icarus, every row of the model sweep in both modes, two overflows | 10 | 2.9 |
+| counter_flow | counter_route, counter_setup, counter_hold | OpenROAD, slow and fast libraries | 4 | 1.7 (wall) |
+| counter_tb, counter_reset | counter_bench, counter_reset | Icarus | 1.2 | 0.3 |
+| startup, idd, pm_ota, pm_buf, lead, sw_settle | startup, idd, pm_ota, pm_ota_cp, pm_buf, pm_buf_cp, lead_rz, threshold_g2 | 3 corners each, idd at tt | 5 | 2.3 |
+| faults | six planted faults | pm_ota, lead, sw_settle, counter_tb twice, LVS; each with its own build | 6 | 1.1 |
+| drc, lvs, pex | the drawn core and op-amp | KLayout and Magic DRC, LVS, extraction | 6 | 0.3 |
+| set-up, conversion, unit tests | | packages, tables, layout, counter build; make convert at 1 MOhm; pytest | 7 | not in this run |
+
+The capacitance rejection was estimated as a bench of its own and is now read in the linearity
+bench's run, after the four resistances. cmp_delay, bias_ref, ota_drive and buf_step are block
+benches for `signoff sim` while designing. No row uses them, so `signoff run` does not run them.
 
 ## Pins
 
-rdc_channel:
-
-| Pin | Direction | Level | Use |
-|---|---|---|---|
-| vdda, vssa | supply | 1.62 to 1.98 V | analog supply and ground |
-| vcm | input | 0.9 V | summing-node bias, divider centre |
-| vhi, vlo | input | vcm ± va = 1.3 V, 0.5 V | excitation references |
-| sen_exc | output | 0.5 V or 1.3 V | sensor drive |
-| sen_sum | input | 0.9 V | sensor return, summing node |
-| osc | output | CMOS | oscillator, to the counter |
-
-rdc_counter (rtl/rdc_counter.sv):
-
-| Pin | Direction | Use |
-|---|---|---|
-| clk | input | 32 MHz count clock |
-| rst_n | input | asynchronous reset, released through a synchroniser |
-| nsel[1:0] | input | gate of 1, 4 or 16 periods (0, 1, 2; 3 acts as 2) |
-| osc | input | oscillator, synchronised by two flip-flops that reset to 1 |
-| code[23:0] | output | clock cycles over the gate |
-| valid | output | one-cycle pulse when code is loaded |
-| ovf | output | set with valid when the count reached 2^24 - 1 (open sensor) |
-
-After reset, a change of nsel or an overflow, the counter waits for the first real rising edge of osc,
-and valid follows a complete gate only. At 100 kOhm one period is about 110 counts at tt, so nsel = 2 is
-recommended below 1 MOhm.
+The pins of rdc_channel and rdc_counter, with their levels, are listed in the datasheet's Pins
+section. The counter's gate is 1, 4, 16 or 64 periods (nsel = 0 to 3), so a code is divided by the
+gate's number of periods. The channel's gsel input is driven by the counter's gsel output in both
+modes, low while dual is low, and must not be left floating.
 
 ## Use
 
