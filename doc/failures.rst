@@ -350,7 +350,7 @@ with the summing node at its 100 fF budget.
 Rz read early from the summing node
 -----------------------------------
 
-The lead bench first solved for Rz and C from the summing node 3.5 ns after each step. With 0.75 pF
+The Rz bench (benches/lead.sp) first solved for Rz and C from the summing node 3.5 ns after each step. With 0.75 pF
 on the summing node (the metal5 sheet, since removed) the node had not settled through the sensor
 and Rz by then, and Rz read 1074 Ohm at ff against 1166 Ohm read later, 10 % low and near the row's
 lower bound. The first reading point moved to 10.5 ns, where a 15.5 ns point reads the same to 1 Ohm
@@ -463,3 +463,12 @@ None is kept: the first breaks the op-amp's stability and the other two the stre
 which the mode must not undo. Both rows stay unmet in signoff/pending. Because the term is a
 resistance in series with the sensor, a host can take a fixed 0.38 kOhm off the two-threshold
 reading; the datasheet gives what is left at each corner.
+
+Record scripts behind the benches
+---------------------------------
+
+``make plots`` stopped because doc/plots/datasheet_plots.py still read the capacitance rejection
+from a bench of its own, which the linearity bench's run had replaced, and ``make crossings``
+stopped on the idd bench, which the supply target had added to benches/crossings.toml without a
+figure for rdc/crossings.py to read. The plot script now reads the rejection from the linearity
+bench, and the crossing script records idd_ua. Both targets then ran to the end (22 December 2026).

@@ -147,7 +147,7 @@ then the channel on the extracted core at the same five resistances, and prints 
 error at 1 MOhm, its deviation from the transistors at each resistance after the 1 MOhm trim, and
 each term's share. In the signoff run above the model agrees within 0.011, 0.012 and 0.014 % at
 1 MOhm (tt, ss, ff), within 0.020 % from 100 kOhm to 100 MOhm and within 0.64 % at 10 kOhm. The
-bench takes about 4 minutes a corner. Nothing at the summing node leaks in the kit's models, so the
+bench takes about 4 CPU minutes a corner. Nothing at the summing node leaks in the kit's models, so the
 leakage figure is printed as the simulator's floor (leakage_simulator_floor_pa); the pad and its
 protection belong to the chip that integrates the channel. `make model-sweep` runs the model bench
 at each corner and the model from 10 kOhm to 1 GOhm (doc/results/model_sweep.csv). The noise terms
@@ -178,11 +178,12 @@ transistors, low passives, 85 C and 1.62 V. With a 4 pF sensor shunt the op-amp'
 passives, and sf), against the 55 of the project's rows pm_ota_cp and pm_buf_cp. The stretch row
 lin10k is missed as described below. The table is in Corner crossings, under doc/.
 
-`.ci/run` on a clean clone took 38 minutes on 21 December 2026, before the two-threshold mode, against
-an aim of 20. The `make signoff` above, the larger part of it, took 10.3 minutes and 68 CPU minutes
-alone on the 8-core machine (Benches and their CPU time). signoff starts the benches in the order of
-the rows, so the longest rows come first. Six faults are planted, each a patch that signoff applies
-to a copy:
+`.ci/run` on a clean clone of the circuit and benches above took 12.2 minutes and 70 CPU minutes on
+the 8-core machine with nothing else running (`/usr/bin/time -v`, 22 December 2026), against an aim
+of 20 minutes. By its CPU time a 2-core machine would need about 35 minutes, which was not run. Most
+of it is the `make signoff` timed under Benches and their CPU time. signoff starts the benches in
+the order of the rows, so the longest rows come first. Six faults are planted, each a patch that
+signoff applies to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
